@@ -1,0 +1,32 @@
+SIGNOFF_CONFIG := signoff/newsar.toml
+CORNER ?= tt
+
+include mk/logic.mk
+
+.PHONY: all typ corners test pytest signoff pending clean
+
+all: cosim
+
+typ: cosim
+	signoff sim $(SIGNOFF_CONFIG) converter --corner tt
+
+corners: cosim
+	signoff sim $(SIGNOFF_CONFIG) converter --corner tt
+	signoff sim $(SIGNOFF_CONFIG) converter --corner ss
+	signoff sim $(SIGNOFF_CONFIG) converter --corner ff
+	signoff sim $(SIGNOFF_CONFIG) converter --corner tt --samples 5
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	signoff run $(SIGNOFF_CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest pending signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,193 @@
+"""Whole-converter bench: calibrate, then convert the DC set on transistors.
+
+Run by signoff as a command bench. It composes benches/converter.sp with the
+corner header and the cell netlist, runs ngspice in $SIGNOFF_DIR and prints
+the figures as `name = number`.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from newsar import measure
+from newsar.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "converter.sp"
+CORE = ROOT / "spice" / "newsar_core.spice"
+COSIM = ROOT / "build" / "cosim" / "newsar_cosim.so"
+CODE_BITS = ["code%d" % bit for bit in range(9, -1, -1)]
+WAVES = ["vinp", "vinn", "topp", "topn", "subp", "subn", "vref", "i_vdda", "i_vref"]
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+NGSPICE_ERROR = re.compile(r"^(Error|ERROR)\b|\berror:|Timestep too small|singular matrix", re.MULTILINE)
+
+
+# DECK
+
+def compose(header, netlist, fclk):
+    text = DECK.read_text()
+    title, body = text.split("\n", 1)
+    body = re.sub(r"^\.param fclk=\S+", ".param fclk=%.6g" % fclk, body, count=1, flags=re.MULTILINE)
+    body = body.replace('simulation="newsar_cosim.so"', 'simulation="%s"' % COSIM)
+    return "\n".join([
+        title,
+        ".include %s" % header,
+        ".include %s" % netlist,
+        ".include %s" % CORE,
+        body,
+    ])
+
+
+def simulate(run_dir, deck):
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / "converter.sp").write_text(deck)
+    log_path = run_dir / "converter.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=run_dir, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    log_text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasurementError("ngspice exited with %d, see %s" % (result.returncode, log_path))
+    fault = NGSPICE_ERROR.search(log_text)
+    if fault:
+        raise MeasurementError("ngspice reported %r, see %s" % (fault.group(0), log_path))
+    return log_text
+
+
+# ANALYSIS
+
+def conversions(events, waves, tclk):
+    """(sampling instant, differential input, code) for each conversion whose input was settled."""
+    sample_falls = measure.falling_edges(events["xdut.sample_d"])
+    found = []
+    for valid_time in measure.rising_edges(events["valid"]):
+        earlier = [time for time in sample_falls if time < valid_time]
+        if not earlier:
+            continue
+        instant = earlier[-1]
+        code = measure.bus_value(events, CODE_BITS, valid_time + 1e-12)
+        if code is None:
+            raise MeasurementError("code unknown at valid %.4g s" % valid_time)
+        now = measure.value_at(waves, "vinp", instant) - measure.value_at(waves, "vinn", instant)
+        before = (measure.value_at(waves, "vinp", instant - 2 * tclk)
+                  - measure.value_at(waves, "vinn", instant - 2 * tclk))
+        if abs(now - before) < 0.05 * measure.LSB_V:
+            found.append((instant, now, code))
+    return found
+
+
+def dc_set(found, levels):
+    """Last settled conversion of each nominal DC level."""
+    chosen = []
+    for level in levels:
+        near = [entry for entry in found if abs(entry[1] - level) < 0.01]
+        if not near:
+            raise MeasurementError("no settled conversion of the %+.3f V input" % level)
+        chosen.append(near[-1])
+    return chosen
+
+
+def analyse(events, waves, tclk, vref_nominal, levels, log_text):
+    figures = {}
+    found = conversions(events, waves, tclk)
+    chosen = dc_set(found, levels)
+    inputs = [entry[1] for entry in chosen]
+    codes = [entry[2] for entry in chosen]
+    error, gain = measure.dc_error(inputs, codes)
+    figures["dc_error_lsb"] = error
+    figures["gain_error_pct"] = measure.gain_error_pct(gain)
+    for level, code in zip(levels, codes):
+        figures["code_at_%s" % ("m%03d" % round(-100 * level) if level < 0 else "p%03d" % round(100 * level))] = code
+
+    # calibration and first code
+    releases = measure.rising_edges(events["xdut.rst_n_d"])
+    done = measure.rising_edges(events["cal_done"])
+    valids = measure.rising_edges(events["valid"])
+    if not releases or not done or not valids:
+        raise MeasurementError("reset release, cal_done or valid never rose")
+    controller_edges = [time for time in measure.rising_edges(events["xdut.clk_d"]) if time > releases[0]]
+    figures["first_code_cycles"] = sum(1 for time in controller_edges if time <= valids[0] + 1e-12)
+    figures["cal_fault"] = measure.level_at(events["cal_fault"], waves["time"][-1])
+
+    # power while converting
+    start, stop = valids[0], float(waves["time"][-1])
+    vdda_current = -measure.mean_over(waves, "i_vdda", start, stop)
+    vref_current = -measure.mean_over(waves, "i_vref", start, stop)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    figures["power_mw"] = 1e3 * (vdd * vdda_current + vref_nominal * vref_current)
+    figures["vdda_ma"] = 1e3 * vdda_current
+    figures["vref_ua"] = 1e6 * vref_current
+
+    # comparator common mode, reference and sub node while converting
+    first_cm, last_cm, droop, sub_low = [], [], 0.0, np.inf
+    for instant, _, _ in chosen:
+        first = instant + 0.5 * tclk
+        last = instant + 10.5 * tclk
+        first_cm.append(0.5 * (measure.value_at(waves, "topp", first) + measure.value_at(waves, "topn", first)))
+        last_cm.append(0.5 * (measure.value_at(waves, "topp", last) + measure.value_at(waves, "topn", last)))
+        for moment in [instant] + [instant + (k + 0.5) * tclk for k in range(11)]:
+            droop = max(droop, abs(measure.value_at(waves, "vref", moment) - vref_nominal))
+        for node in ("subp", "subn"):
+            _, values = measure.window(waves, node, instant, instant + 11 * tclk)
+            sub_low = min(sub_low, float(values.min()))
+    figures["cm_first_v"] = max(first_cm)
+    figures["cm_last_v"] = min(last_cm)
+    figures["vref_droop_mv"] = 1e3 * droop
+    figures["sub_min_v"] = sub_low
+
+    # stored calibration results printed by the co-simulation wrapper
+    for name, value in re.findall(r"^cal: (\w+) = (\S+)", log_text, flags=re.MULTILINE):
+        figures["cal_" + name] = float(value)
+    return figures
+
+
+def levels_of(deck_text):
+    match = re.search(r"^\.param dc1=(\S+) dc2=(\S+) dc3=(\S+) dc4=(\S+)", deck_text, flags=re.MULTILINE)
+    if not match:
+        raise MeasurementError("the deck names no DC set")
+    return [float(value) for value in match.groups()]
+
+
+def main():
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print("converter: %s is not set" % missing, file=sys.stderr)
+        return 2
+    fclk = float(os.environ.get("SIGNOFF_FCLK", "104e6"))
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    if not COSIM.exists():
+        print("converter: %s is missing, run make cosim" % COSIM, file=sys.stderr)
+        return 2
+
+    try:
+        deck = compose(header, netlist, fclk)
+        log_text = simulate(run_dir, deck)
+        events = measure.parse_eprint(log_text)
+        waves = measure.read_wrdata(run_dir / "converter.dat", WAVES)
+        figures = analyse(events, waves, 1.0 / fclk, vref, levels_of(deck), log_text)
+    except (MeasurementError, OSError, KeyError) as failure:
+        print("converter: %s" % failure, file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print("%s = %.6g" % (name, value))
+        else:
+            print("%s = %s" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,258 @@
+// Self-checking bench of the SAR controller around a behavioural array and comparator.
+`timescale 1ps/1ps
+
+module logic_bench;
+
+  localparam real VREF         = 1.0;
+  localparam real LSB_VOLTS    = 2.0 / 1024.0;
+  localparam real BRIDGE       = 1.5;    // Cu
+  localparam real PARASITIC    = 2.0;    // Cu per side
+  localparam real TRIM_STEP    = 0.9e-3; // V per trim code
+  localparam int  HALF_PERIOD  = 4808;   // ps, 104 MHz
+  localparam int  INPUTS       = 97;
+  localparam int  CASES        = 9;
+  localparam int  CAL_LIMIT    = 400;    // edges allowed for calibration
+  localparam int  CODE_LIMIT   = 1;      // code error allowed, LSB
+  localparam real C3_LIMIT     = 0.15;   // stored C3 error allowed, LSB
+  localparam real SUB_LIMIT    = 0.05;   // stored sub unit error allowed, LSB
+
+  // CONTROLLER
+  logic        clk_adc = 1'b0;
+  logic        clk;
+  logic        rst_n = 1'b0;
+  logic        comp = 1'b0;
+  logic        sample, sample_cal, cal_en, latch_en;
+  logic [12:0] lower_p, lower_n;
+  logic [5:0]  trim;
+  logic [9:0]  code;
+  logic        valid, cal_done, cal_fault;
+
+  always #HALF_PERIOD clk_adc = ~clk_adc;
+  assign clk = ~clk_adc;
+
+  sar_controller dut (
+    .clk, .rst_n, .comp, .sample, .sample_cal, .cal_en, .latch_en,
+    .lower_p, .lower_n, .trim, .code, .valid, .cal_done, .cal_fault
+  );
+
+  // BEHAVIOURAL ARRAY
+  // Coupling of each bottom plate to its top plate in Cu, index order as the
+  // controller's lower bits. Sub-DAC entries are their units times the sub unit.
+  real coupling_p [13], coupling_n [13];
+  real total_p, total_n;
+  real offset_raw, offset_residual;
+  real vin, held;
+
+  function automatic real side_drop(input logic [12:0] lowered, input bit p_side);
+    real sum = 0.0;
+    for (int k = 0; k < 13; k++)
+      if (lowered[k]) sum += p_side ? coupling_p[k] : coupling_n[k];
+    return VREF * sum / (p_side ? total_p : total_n);
+  endfunction
+
+  function automatic real top_difference();
+    if (sample)     return vin;
+    if (sample_cal) return 0.0;
+    return held - side_drop(lower_p, 1'b1) + side_drop(lower_n, 1'b0);
+  endfunction
+
+  // The residual offset is left out while sample_cal holds the top plates,
+  // that is during the trim search, so that the trim cannot remove it.
+  always @(posedge clk_adc)
+    if (latch_en)
+      comp <= top_difference() + offset_raw - (real'(trim) - 32.0) * TRIM_STEP
+              + ((sample || sample_cal) ? 0.0 : offset_residual) > 0.0;
+
+  // SAMPLED INPUTS
+  real sampled [$];
+  int  next_input;
+  real inputs [INPUTS];
+
+  always @(negedge sample_cal) held = 0.0;
+
+  // a reset that cuts a sampling phase short must not queue an input
+  always @(negedge sample) if (rst_n) begin
+    held = vin;
+    sampled.push_back(vin);
+    if (next_input < INPUTS - 1) next_input++;
+    vin = inputs[next_input];
+  end
+
+  // CASE SETUP
+  real sub_unit_p, sub_unit_n;
+  real truth_lsb;
+  real truth [8];   // C1 .. C7, sub unit; in LSB
+
+  task automatic build_array(input real sub_dac, input real c1_extra, input real c3_extra);
+    real base_p [7] = '{46.10, 24.95, 13.03, 7.003, 3.998, 2.002, 0.999};
+    real base_n [7] = '{45.94, 25.08, 12.97, 6.997, 4.003, 1.998, 1.001};
+    real units [6]  = '{4.0, 2.0, 1.0, 1.0, 0.5, 0.5};
+    sub_unit_p = sub_dac / 8.0 * 1.004;
+    sub_unit_n = sub_dac / 8.0 * 0.997;
+    for (int k = 0; k < 7; k++) begin
+      coupling_p[k] = base_p[k];
+      coupling_n[k] = base_n[k];
+    end
+    coupling_p[0] += c1_extra;
+    coupling_n[0] += c1_extra;
+    coupling_p[2] += c3_extra;
+    coupling_n[2] += c3_extra;
+    for (int k = 0; k < 6; k++) begin
+      coupling_p[7 + k] = units[k] * sub_unit_p;
+      coupling_n[7 + k] = units[k] * sub_unit_n;
+    end
+    total_p = PARASITIC + BRIDGE * (1.0 - sub_unit_p);
+    total_n = PARASITIC + BRIDGE * (1.0 - sub_unit_n);
+    for (int k = 0; k < 7; k++) begin
+      total_p += coupling_p[k];
+      total_n += coupling_n[k];
+    end
+
+    // the digital scale is set by C7 at exactly 5 LSB
+    truth_lsb = VREF * (coupling_p[6] / total_p + coupling_n[6] / total_n) / 2.0 / 5.0;
+    for (int k = 0; k < 7; k++)
+      truth[k] = VREF * (coupling_p[k] / total_p + coupling_n[k] / total_n) / 2.0 / truth_lsb;
+    truth[7] = VREF * (sub_unit_p / total_p + sub_unit_n / total_n) / 2.0 / truth_lsb;
+  endtask
+
+  // CASE RUN
+  int  failures = 0;
+  int  worst_first = 0;
+  int  edges;
+  int  first_code;
+  bit  counting;
+
+  always @(posedge clk) if (counting) edges++;
+
+  task automatic run_case(input string name, input real sub_dac, input real offset,
+                          input real c1_extra, input real c3_extra,
+                          input real residual_lsb, input bit check_c3,
+                          input bit expect_fault = 1'b0);
+    int  checked = 0;
+    int  case_failures = 0;
+    real worst = 0.0;
+    real stored [8];
+    real ideal, error;
+    int  ideal_code;
+
+    // reset, released half a cycle away from the controller edge
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk_adc);
+    build_array(sub_dac, c1_extra, c3_extra);
+    offset_raw      = offset;
+    offset_residual = residual_lsb * truth_lsb;
+    sampled.delete();
+    next_input = 0;
+    vin        = inputs[0];
+    held       = 0.0;
+    first_code = -1;
+    repeat (2) @(posedge clk_adc);
+    edges    = 0;
+    counting = 1'b1;
+    rst_n    = 1'b1;
+
+    // calibration
+    while (!cal_done && edges < CAL_LIMIT) @(negedge clk);
+    if (!cal_done) begin
+      $display("%s: calibration did not finish within %0d edges", name, CAL_LIMIT);
+      case_failures++;
+    end
+    if (cal_fault !== expect_fault) begin
+      $display("%s: cal_fault is %b", name, cal_fault);
+      case_failures++;
+    end
+
+    // conversions, which a saturated calibration is not expected to get right
+    if (expect_fault) checked = INPUTS;
+    while (checked < INPUTS && edges < CAL_LIMIT + 14 * (INPUTS + 4)) begin
+      @(negedge clk);
+      if (valid) begin
+        if (first_code < 0) first_code = edges;
+        if (sampled.size() == 0) begin
+          $display("%s: code without a sampled input", name);
+          case_failures++;
+          checked++;
+        end else begin
+          ideal = 512.0 + sampled.pop_front() / truth_lsb;
+          ideal_code = $rtoi(ideal + 0.5 + 2048.0) - 2048;
+          if (ideal_code < 0) ideal_code = 0;
+          if (ideal_code > 1023) ideal_code = 1023;
+          error = real'(code) - ideal;
+          if (error < 0.0) error = -error;
+          if (error > worst) worst = error;
+          if (int'(code) - ideal_code > CODE_LIMIT || ideal_code - int'(code) > CODE_LIMIT) begin
+            $display("%s: code %0d against ideal %.2f", name, code, ideal);
+            case_failures++;
+          end
+          checked++;
+        end
+      end
+    end
+    counting = 1'b0;
+    if (checked < INPUTS) begin
+      $display("%s: %0d of %0d codes missing", name, INPUTS - checked, INPUTS);
+      case_failures += INPUTS - checked;
+    end
+    if (first_code < 0) first_code = expect_fault ? 0 : edges;
+
+    // stored weights
+    stored[0] = real'(dut.weight_c1) / 16.0;
+    stored[1] = real'(dut.weight_c2) / 16.0;
+    stored[2] = real'(dut.weight_c3) / 16.0;
+    stored[3] = 35.0;
+    stored[4] = 20.0;
+    stored[5] = 10.0;
+    stored[6] = 5.0;
+    stored[7] = real'(dut.weight_sub) / 256.0;
+    if (check_c3 && (stored[2] - truth[2] > C3_LIMIT || truth[2] - stored[2] > C3_LIMIT)) begin
+      $display("%s: stored C3 %.4f against %.4f", name, stored[2], truth[2]);
+      case_failures++;
+    end
+
+    // a sub unit error hides inside the code tolerance, so it is held on its own
+    if (!expect_fault && stored[7] - truth[7] > SUB_LIMIT || truth[7] - stored[7] > SUB_LIMIT) begin
+      $display("%s: stored sub unit %.4f against %.4f", name, stored[7], truth[7]);
+      case_failures++;
+    end
+
+    $display("case %s", name);
+    $display("%s_c1_error_lsb = %.4f", name, stored[0] - truth[0]);
+    $display("%s_c2_error_lsb = %.4f", name, stored[1] - truth[1]);
+    $display("%s_c3_error_lsb = %.4f", name, stored[2] - truth[2]);
+    $display("%s_c4_error_lsb = %.4f", name, stored[3] - truth[3]);
+    $display("%s_c5_error_lsb = %.4f", name, stored[4] - truth[4]);
+    $display("%s_c6_error_lsb = %.4f", name, stored[5] - truth[5]);
+    $display("%s_sub_unit_error_lsb = %.4f", name, stored[7] - truth[7]);
+    $display("%s_trim = %0d", name, trim);
+    $display("%s_gain = %.5f", name, LSB_VOLTS / truth_lsb);
+    if (!expect_fault) begin
+      $display("%s_worst_code_error_lsb = %.3f", name, worst);
+      $display("%s_first_code_cycles = %0d", name, first_code);
+    end
+    $display("%s_failures = %0d", name, case_failures);
+
+    failures += case_failures;
+    if (first_code > worst_first) worst_first = first_code;
+  endtask
+
+  initial begin
+    for (int i = 0; i < INPUTS; i++)
+      inputs[i] = -0.95 + 1.9 * real'(i) / real'(INPUTS - 1);
+
+    run_case("offset_pos25", 1.1,  25.0e-3, 0.0, 0.0,   0.0,  1'b0);
+    run_case("offset_neg25", 1.1, -25.0e-3, 0.0, 0.0,   0.0,  1'b0);
+    run_case("sub_1p0",      1.0,   3.0e-3, 0.0, 0.0,   0.0,  1'b0);
+    run_case("sub_1p1",      1.1,   3.0e-3, 0.0, 0.0,   0.0,  1'b0);
+    run_case("sub_1p2",      1.2,   3.0e-3, 0.0, 0.0,   0.0,  1'b0);
+    run_case("c1_heavy",     1.1,   3.0e-3, 0.2, 0.0,   0.0,  1'b0);
+    run_case("c3_heavy",     1.1,   3.0e-3, 0.0, 0.02,  0.95, 1'b1);
+    run_case("c3_light",     1.1,   3.0e-3, 0.0, -0.02, -0.95, 1'b1);
+    run_case("offset_pos40", 1.1,  40.0e-3, 0.0, 0.0,   0.0,  1'b0, 1'b1);
+
+    $display("cases = %0d", CASES);
+    $display("failures = %0d", failures);
+    $display("first_code_cycles = %0d", worst_first);
+    $finish;
+  end
+
+endmodule
