@@ -2,8 +2,9 @@ SIGNOFF_CONFIG := signoff/newsar.toml
 CORNER ?= tt
 
 include mk/logic.mk
+include mk/flow.mk
 
-.PHONY: all typ corners test pytest signoff pending clean
+.PHONY: all typ corners model test pytest signoff pending clean
 
 all: cosim
 
@@ -15,6 +16,9 @@ corners: cosim
 	signoff sim $(SIGNOFF_CONFIG) converter --corner ss
 	signoff sim $(SIGNOFF_CONFIG) converter --corner ff
 	signoff sim $(SIGNOFF_CONFIG) converter --corner tt --samples 5
+
+model:
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER)
 
 pytest:
 	python3 -m pytest -q tests

@@ -46,13 +46,15 @@ set highest = 0
 
 * The supplies start at zero, so the run begins from uic rather than from an operating point that would
 * already hold the bias up.
-foreach length 1e-6 100e-6
+foreach length 1 100
   destroy all
-  alterparam ramp = $length
+  let seconds = $length * 1e-6
+  set seconds = "$&seconds"
+  alterparam ramp = $seconds
   reset
-  let stop = 3 * $length + 30e-6
-  let early = $length + 1e-6
-  let late = 2 * $length + 20e-6
+  let stop = (3 * $length + 30) * 1e-6
+  let early = ($length + 1) * 1e-6
+  let late = (2 * $length + 20) * 1e-6
   set stop = "$&stop"
   set early = "$&early"
   set late = "$&late"
@@ -61,7 +63,7 @@ foreach length 1e-6 100e-6
   meas tran at_early find tail at=$early
   meas tran settled avg tail from=$late to=$stop
   let ratio = at_early / settled
-  echo "current_ratio_ramp_$length = $&ratio"
+  echo "current_ratio_ramp_us_$length = $&ratio"
   let smaller = min($&ratio, $worst)
   set worst = "$&smaller"
   let larger = max($&ratio, $highest)

@@ -13,12 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from newsar import measure
+from newsar import measure, model
 from newsar.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "converter.sp"
 CORE = ROOT / "spice" / "newsar_core.spice"
+WIRES = ROOT / "spice" / "wire_loads.spice"
 COSIM = ROOT / "build" / "cosim" / "newsar_cosim.so"
 CODE_BITS = ["code%d" % bit for bit in range(9, -1, -1)]
 WAVES = ["vinp", "vinn", "topp", "topn", "subp", "subn", "vref", "i_vdda", "i_vref"]
@@ -42,6 +43,7 @@ def compose(header, netlist, fclk):
         title,
         ".include %s" % header,
         ".include %s" % netlist,
+        ".include %s" % WIRES,
         ".include %s" % CORE,
         body,
     ])
@@ -103,6 +105,7 @@ def analyse(events, waves, tclk, vref_nominal, levels, log_text):
     inputs = [entry[1] for entry in chosen]
     codes = [entry[2] for entry in chosen]
     error, gain = measure.dc_error(inputs, codes)
+    figures["dc_set"] = list(zip(inputs, codes))
     figures["dc_error_lsb"] = error
     figures["gain_error_pct"] = measure.gain_error_pct(gain)
     for level, code in zip(levels, codes):
@@ -150,6 +153,18 @@ def analyse(events, waves, tclk, vref_nominal, levels, log_text):
     return figures
 
 
+def model_difference(run_dir, header, netlist, dc_set):
+    """Largest difference between the model's codes, noise off, and the transistor codes."""
+    inputs = [entry[0] for entry in dc_set]
+    transistor = [entry[1] for entry in dc_set]
+    predicted = model.dc_codes(run_dir, header, netlist, inputs)
+    if len(predicted) != len(transistor):
+        raise MeasurementError("the model returned %d codes for %d inputs" % (len(predicted), len(inputs)))
+    for entry, code in zip(dc_set, predicted):
+        print("model: %+.4f V transistor %d model %d" % (entry[0], entry[1], code))
+    return float(max(abs(a - b) for a, b in zip(predicted, transistor)))
+
+
 def levels_of(deck_text):
     match = re.search(r"^\.param dc1=(\S+) dc2=(\S+) dc3=(\S+) dc4=(\S+)", deck_text, flags=re.MULTILINE)
     if not match:
@@ -177,7 +192,8 @@ def main():
         events = measure.parse_eprint(log_text)
         waves = measure.read_wrdata(run_dir / "converter.dat", WAVES)
         figures = analyse(events, waves, 1.0 / fclk, vref, levels_of(deck), log_text)
-    except (MeasurementError, OSError, KeyError) as failure:
+        figures["model_diff_lsb"] = model_difference(run_dir, header, netlist, figures.pop("dc_set"))
+    except (ValueError, OSError, KeyError) as failure:
         print("converter: %s" % failure, file=sys.stderr)
         return 1
 

@@ -88,6 +88,7 @@ module sar_controller (
 
   logic                            replay_busy;
   logic [2:0]                      replay_index;
+  logic [5:0]                      replay_decisions; // deferred, shifted out from the top
 
   logic                            offset_busy;
   logic [3:0]                      offset_index;
@@ -197,8 +198,10 @@ module sar_controller (
   assign main_down    = main_sum - main_magnitude;
   assign quarter_up   = quarter_sum + $signed(quarter_magnitude);
   assign quarter_down = quarter_sum - $signed(quarter_magnitude);
-  assign main_next    = comp ? main_up : main_down;
-  assign quarter_next = comp ? quarter_up : quarter_down;
+  // The select is written as AND-OR because synthesis folds a conditional
+  // between two sums into one adder with comp on its operand.
+  assign main_next    = (main_up & {SUM_WIDTH{comp}}) | (main_down & {SUM_WIDTH{!comp}});
+  assign quarter_next = (quarter_up & {QUARTER_WIDTH{comp}}) | (quarter_down & {QUARTER_WIDTH{!comp}});
 
   // STORED WEIGHT
   // Mean of the P and N weights from the two frames that have just ended. The
@@ -411,6 +414,7 @@ module sar_controller (
       replay_busy   <= 1'b0;
       replay_index  <= '0;
       replay_weight <= '0;
+      replay_decisions <= '0;
     end else begin
       replay_start <= divide_busy && divide_count == 5'd1;
       if (last && to_p) main_first <= main_next;
@@ -418,10 +422,12 @@ module sar_controller (
         replay_busy   <= 1'b1;
         replay_index  <= '0;
         replay_weight <= SUM_WIDTH'(weight_sub) <<< 4;
+        replay_decisions <= deferred;
       end
       if (replay_busy) begin
-        main_first    <= deferred[3'd5 - replay_index] ? main_first + replay_weight
-                                                       : main_first - replay_weight;
+        main_first    <= replay_decisions[5] ? main_first + replay_weight
+                                             : main_first - replay_weight;
+        replay_decisions <= replay_decisions << 1;
         replay_index  <= replay_index + 3'd1;
         if (replay_index != 3'd3) replay_weight <= replay_weight >>> 1;
         if (replay_index == 3'd5) replay_busy <= 1'b0;

@@ -31,16 +31,7 @@ xpreamp topp topn prep pren trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a pbia
 xlatch prep pren latch_clk comp_q comp_qb vdda vss latch
 
 * ESTIMATED WIRE LOADS
-* Top-plate routing over the array edge and to the comparator, sub-node
-* routing inside the sub-DAC, and the comparator output run to the logic.
-cwire_topp topp vss 8f
-cwire_topn topn vss 8f
-cwire_subp subp vss 3f
-cwire_subn subn vss 3f
-cwire_prep prep vss 2f
-cwire_pren pren vss 2f
-cwire_comp comp_q vss 3f
-cwire_latch_clk latch_clk vss 5f
+xwires topp topn subp subn prep pren comp_q latch_clk vss wire_loads
 
 * LOGIC INTERFACE
 xbuf_comp comp_q vss vss vddd vddd comp_b sky130_fd_sc_hd__buf_2

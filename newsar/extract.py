@@ -1,0 +1,436 @@
+"""Block simulations in ngspice that give the behavioural model its parameters."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from newsar.measure import MeasurementError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+WIRES = ROOT / "spice" / "wire_loads.spice"
+NOISE_DECK = ROOT / "benches" / "comparator_noise.sp"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+NGSPICE_ERROR = re.compile(r"^(Error|ERROR)\b|\berror:|Timestep too small|singular matrix", re.MULTILINE)
+BOLTZMANN = 1.380649e-23
+
+# bottom-plate pins of dac_array in the controller's lower bit order
+PLATES = ["b1", "b2", "b3", "b4", "b5", "b6", "b7", "bs4", "bs2", "bs1", "bsx", "bsta", "bstb"]
+SIDES = ["p", "n"]
+
+# STEP TIMING
+# The top plates float from 8 ns. Each bottom plate is lowered for 3 ns and
+# restored for 3 ns, and the top plate is read before, during and after, so a
+# slow drift from switch leakage cancels.
+FLOAT_START = 8e-9
+FIRST_STEP = 12e-9
+STEP_PERIOD = 6e-9
+STEP_LOW = 3e-9
+READ_GUARD = 0.2e-9
+CHARGE_CURRENT = 10e-6
+CHARGE_TIME = 10e-9
+
+TONE_HZ = 4e6
+TONE_AMPLITUDE = 0.5
+TRACK_SETTLE = 250e-9
+TRACK_STOP = 750e-9
+
+
+@dataclass
+class Array:
+    """Differential top-plate step per lowered capacitor, as a fraction of vref."""
+    steps_p: np.ndarray
+    steps_n: np.ndarray
+    top_capacitance_p: float     # F, everything on the floating top plate
+    top_capacitance_n: float
+
+
+@dataclass
+class Tracking:
+    """Tracking time constant of each sampling path, tau(v) = sum c_k (v - 0.9)^k."""
+    tau_p: tuple
+    tau_n: tuple
+    hd2_dbc: float
+    hd3_dbc: float
+
+
+@dataclass
+class Comparator:
+    offset_v: float              # input-referred, at trim code 32
+    trim_step_v: float           # offset removed by one trim code
+    noise_v: float               # rms, an estimate from .noise
+
+
+# NGSPICE
+
+def run_deck(run_dir, name, text):
+    """Start one ngspice run, one thread, in run_dir. Returns the running process."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / (name + ".sp")).write_text(text)
+    log = open(run_dir / (name + ".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=run_dir, stdout=log,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    process.log_file = log
+    return process
+
+
+def finish(run_dir, name, process):
+    code = process.wait()
+    process.log_file.close()
+    log_path = Path(run_dir) / (name + ".log")
+    text = log_path.read_text(errors="replace")
+    if code != 0:
+        raise MeasurementError("ngspice exited with %d, see %s" % (code, log_path))
+    fault = NGSPICE_ERROR.search(text)
+    if fault:
+        raise MeasurementError("ngspice reported %r, see %s" % (fault.group(0), log_path))
+    return text
+
+
+def run_all(run_dir, decks, parallel=2):
+    """Run {name: text} at most `parallel` at a time; returns {name: log text}."""
+    logs = {}
+    pending = list(decks.items())
+    running = []
+    while pending or running:
+        while pending and len(running) < parallel:
+            name, text = pending.pop(0)
+            running.append((name, run_deck(run_dir, name, text)))
+        name, process = running.pop(0)
+        logs[name] = finish(run_dir, name, process)
+    return logs
+
+
+def printed(log_text, name):
+    match = re.search(r"^%s\s*=\s*(\S+)" % re.escape(name), log_text, flags=re.MULTILINE)
+    if not match:
+        raise MeasurementError("the run printed no %s" % name)
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise MeasurementError("%s = %s is not a number" % (name, match.group(1))) from None
+    if not math.isfinite(value):
+        raise MeasurementError("%s is not finite" % name)
+    return value
+
+
+def header_parameter(header, name):
+    match = re.search(r"^\.param\s+%s\s*=\s*(\S+)" % name, Path(header).read_text(), flags=re.MULTILINE)
+    if not match:
+        raise MeasurementError("the header sets no %s" % name)
+    return float(match.group(1))
+
+
+def opening(title, header, netlist):
+    return "\n".join([title, ".include %s" % header, ".include %s" % netlist, ".include %s" % WIRES, ""])
+
+
+# COMMON FRONT END
+# Both arrays with their real top-plate load: the input and calibration
+# sampling switches, and the preamplifier with its bias and latch.
+
+FRONT_END = """
+* SUPPLIES
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vvref vref 0 {vref}
+vvcm vcm 0 0.9
+
+* CALIBRATION GATES OFF
+vcon cons 0 0
+rcon cons con 50
+vconb conbs 0 {vdd}
+rconb conbs conb 50
+xcalp vcm topp con conb vdda 0 sample_switch wn=4 wp=4
+xcaln vcm topn con conb vdda 0 sample_switch wn=4 wp=4
+
+* ARRAYS
+xswp inp topp on onb vdda 0 sample_switch
+xswn inn topn on onb vdda 0 sample_switch
+xarrp topp subp %(plates_p)s vref rstb vdda 0 dac_array
+xarrn topn subn %(plates_n)s vref rstb vdda 0 dac_array
+
+* COMPARATOR AT TRIM 32 WITH THE LATCH IN RESET
+vtrimhi trimhi 0 {vddd}
+vtrimlo trimlo 0 0
+xbias pbias nbias vdda 0 bias
+xpre topp topn outp outn trimhi trimlo trimlo trimlo trimlo trimlo pbias nbias vdda 0 preamp
+vclk clks 0 0
+rclk clks clk 50
+xlatch outp outn clk q qb vdda 0 latch
+xwires topp topn subp subn outp outn q clk 0 wire_loads
+"""
+
+
+def plate_nodes(side, driven=True):
+    return " ".join(("%s%s" % (plate, side)) if driven else "vref" for plate in PLATES)
+
+
+# (a) CAPACITOR WEIGHTS
+
+def weights_deck(header, netlist):
+    lines = [opening("model weights: top-plate step of every capacitor of both arrays", header, netlist)]
+    lines.append(FRONT_END % {"plates_p": plate_nodes("p"), "plates_n": plate_nodes("n")})
+    lines.append("""
+* RESET AND FLOAT
+* The input pins sit at the common mode. The sub nodes are reset until 6 ns
+* and the input gates open at 8 ns, so the top plates float after that.
+rinp vcm inp 50
+rinn vcm inn 50
+vons ons 0 pwl(0 {vdd} 7.9n {vdd} 8n 0)
+ron ons on 50
+vonbs onbs 0 pwl(0 0 7.9n 0 8n {vdd})
+ronb onbs onb 50
+vrstb rstbs 0 pwl(0 0 5.9n 0 6n {vdd})
+rrstb rstbs rstb 50
+
+* BOTTOM-PLATE STEPS
+""")
+    index = 0
+    for side in SIDES:
+        for plate in PLATES:
+            start = FIRST_STEP + index * STEP_PERIOD
+            lines.append("v%s%s %s%ss 0 pwl(0 {vref} %.4gn {vref} %.4gn 0 %.4gn 0 %.4gn {vref})" % (
+                plate, side, plate, side, start * 1e9, (start + 0.1e-9) * 1e9,
+                (start + STEP_LOW) * 1e9, (start + STEP_LOW + 0.1e-9) * 1e9))
+            lines.append("r%s%s %s%ss %s%s 50" % (plate, side, plate, side, plate, side))
+            index += 1
+
+    # known charge into each top plate in turn, for the top-plate capacitance
+    charge_start = FIRST_STEP + index * STEP_PERIOD
+    for number, side in enumerate(SIDES):
+        start = charge_start + number * 2 * CHARGE_TIME
+        lines.append("iq%s 0 top%s pwl(0 0 %.4gn 0 %.4gn %g %.4gn %g %.4gn 0)" % (
+            side, side, start * 1e9, (start + 0.1e-9) * 1e9, CHARGE_CURRENT,
+            (start + CHARGE_TIME) * 1e9, CHARGE_CURRENT, (start + CHARGE_TIME + 0.1e-9) * 1e9))
+    stop = charge_start + 4 * CHARGE_TIME + 2e-9
+    lines.append("""
+.control
+set num_threads=1
+save topp topn
+tran 20p %.4gn
+linearize topp topn
+wrdata weights.dat v(topp) v(topn)
+echo "weights_done = 1"
+quit
+.endc
+.end
+""" % (stop * 1e9))
+    return "\n".join(lines)
+
+
+def read_weights(run_dir, vref):
+    waves = read_wrdata(Path(run_dir) / "weights.dat", ["topp", "topn"])
+    time = waves["time"]
+
+    def at(name, moment):
+        if moment < time[0] or moment > time[-1]:
+            raise MeasurementError("weights.dat ends before %g s" % moment)
+        return float(np.interp(moment, time, waves[name]))
+
+    def difference(moment):
+        return at("topp", moment) - at("topn", moment)
+
+    steps = {}
+    index = 0
+    for side in SIDES:
+        values = []
+        for _ in PLATES:
+            start = FIRST_STEP + index * STEP_PERIOD
+            before = difference(start - READ_GUARD)
+            during = difference(start + STEP_LOW - READ_GUARD)
+            after = difference(start + STEP_PERIOD - READ_GUARD)
+            change = during - 0.5 * (before + after)
+            values.append(-change / vref if side == "p" else change / vref)
+            index += 1
+        steps[side] = np.array(values)
+    if np.any(steps["p"] <= 0) or np.any(steps["n"] <= 0):
+        raise MeasurementError("a capacitor step has the wrong sign or none, see weights.dat")
+
+    charge_start = FIRST_STEP + index * STEP_PERIOD
+    capacitance = {}
+    for number, side in enumerate(SIDES):
+        start = charge_start + number * 2 * CHARGE_TIME
+        rise = at("top" + side, start + CHARGE_TIME + 2 * READ_GUARD) - at("top" + side, start - READ_GUARD)
+        if not rise > 0:
+            raise MeasurementError("the top plate %s did not charge" % side)
+        capacitance[side] = CHARGE_CURRENT * CHARGE_TIME / rise
+    return Array(steps_p=steps["p"], steps_n=steps["n"],
+                 top_capacitance_p=capacitance["p"], top_capacitance_n=capacitance["n"])
+
+
+# (b) COMPARATOR NOISE AND OFFSET
+
+def noise_deck(header, netlist):
+    """benches/comparator_noise.sp on this corner; its own supply values give way to the header's."""
+    title, body = NOISE_DECK.read_text().split("\n", 1)
+    body = re.sub(r"^\.param vdd=.*$", "", body, count=1, flags=re.MULTILINE)
+    return opening(title, header, netlist) + body
+
+
+OFFSET_CODES = (0, 32, 63)
+
+
+def offset_deck(header, netlist):
+    vddd = header_parameter(header, "vddd")
+    lines = [opening("model offset: preamplifier input offset and trim step from the operating point",
+                     header, netlist)]
+    lines.append("""
+* SUPPLIES
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+
+* INPUTS AT 0.9 V COMMON MODE
+vcm cm 0 0.9
+vdiff drivep cm 0 ac 1
+rdrivep drivep inp 50
+rdriven cm inn 50
+
+* TRIM BITS, SET FROM THE CONTROL BLOCK
+""")
+    for bit in range(6):
+        lines.append("vt%d trim%d 0 0" % (bit, bit))
+    lines.append("""
+* PREAMP WITH THE LATCH IN RESET
+xbias pbias nbias vdda 0 bias
+xpre inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 pbias nbias vdda 0 preamp
+vclk clks 0 0
+rclk clks clk 50
+xlatch outp outn clk q qb vdda 0 latch
+
+.control
+set num_threads=1
+save outp outn
+ac lin 1 1e3 1e3
+let gain = mag(v(outp) - v(outn))
+echo "gain = $&gain"
+destroy all
+""")
+    for code in OFFSET_CODES:
+        for bit in range(6):
+            lines.append("alter vt%d dc = %g" % (bit, vddd if code >> bit & 1 else 0.0))
+        lines.append("op")
+        lines.append("let out_%d = v(outp) - v(outn)" % code)
+        lines.append('echo "out_%d = $&out_%d"' % (code, code))
+        lines.append("destroy all")
+    lines.append("quit\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def read_comparator(noise_log, offset_log):
+    noise = printed(noise_log, "noise_mv") * 1e-3
+    gain = printed(offset_log, "gain")
+    if not gain > 1:
+        raise MeasurementError("preamplifier gain %g is too small to refer an offset to its input" % gain)
+    referred = {code: printed(offset_log, "out_%d" % code) / gain for code in OFFSET_CODES}
+    step = (referred[OFFSET_CODES[0]] - referred[OFFSET_CODES[-1]]) / (OFFSET_CODES[-1] - OFFSET_CODES[0])
+    if not step > 0:
+        raise MeasurementError("the trim moves the offset the wrong way or not at all")
+
+    # the latch offset is left out, divided down by the preamplifier gain
+    return Comparator(offset_v=referred[32], trim_step_v=step, noise_v=noise)
+
+
+# (c) SAMPLING-SWITCH TRACKING
+
+def tracking_deck(header, netlist):
+    lines = [opening("model tracking: sampling switches into the arrays at 4 MHz, full scale", header, netlist)]
+    lines.append(FRONT_END % {"plates_p": plate_nodes("p", False), "plates_n": plate_nodes("n", False)})
+    lines.append("""
+* INPUT GATES ON, SUB NODES HELD AT VREF
+vons ons 0 {vdd}
+ron ons on 50
+vonbs onbs 0 0
+ronb onbs onb 50
+vrstb rstbs 0 0
+rrstb rstbs rstb 50
+
+* FULL-SCALE TONE THROUGH 50 OHM
+vinp sp 0 sin(0.9 %(a)g %(f)g)
+vinn sn 0 sin(0.9 -%(a)g %(f)g)
+rinp sp inp 50
+rinn sn inn 50
+
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13
+
+.control
+set num_threads=1
+save topp topn
+tran 0.1n %(stop)gn %(settle)gn 0.1n
+linearize topp topn
+wrdata tracking.dat v(topp) v(topn)
+echo "tracking_done = 1"
+quit
+.endc
+.end
+""" % {"a": TONE_AMPLITUDE, "f": TONE_HZ, "stop": TRACK_STOP * 1e9, "settle": TRACK_SETTLE * 1e9})
+    return "\n".join(lines)
+
+
+def harmonic(values, time, order):
+    omega = 2 * math.pi * TONE_HZ * order
+    return 2 * complex(np.mean(values * np.cos(omega * time)), np.mean(values * np.sin(omega * time)))
+
+
+def read_tracking(run_dir):
+    waves = read_wrdata(Path(run_dir) / "tracking.dat", ["topp", "topn"])
+    time = waves["time"]
+
+    # two whole periods, closing sample dropped
+    chosen = (time >= TRACK_SETTLE) & (time < TRACK_SETTLE + 2 / TONE_HZ - 1e-12)
+    if np.count_nonzero(chosen) < 1000:
+        raise MeasurementError("tracking.dat holds too few samples")
+    time = time[chosen]
+    omega = 2 * math.pi * TONE_HZ
+    tau = {}
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        top = waves["top" + side][chosen]
+        source = 0.9 + sign * TONE_AMPLITUDE * np.sin(omega * time)
+        slope = np.gradient(top, time)
+
+        # source - top = tau(top) * d(top)/dt, tau quadratic in (top - 0.9)
+        offset = top - 0.9
+        basis = np.column_stack([slope, slope * offset, slope * offset**2])
+        coefficients, *_ = np.linalg.lstsq(basis, source - top, rcond=None)
+        if not coefficients[0] > 0:
+            raise MeasurementError("tracking time constant of side %s is not positive" % side)
+        tau[side] = tuple(float(value) for value in coefficients)
+
+    difference = waves["topp"][chosen] - waves["topn"][chosen]
+    first = abs(harmonic(difference, time, 1))
+    hd2 = 20 * math.log10(abs(harmonic(difference, time, 2)) / first)
+    hd3 = 20 * math.log10(abs(harmonic(difference, time, 3)) / first)
+    return Tracking(tau_p=tau["p"], tau_n=tau["n"], hd2_dbc=hd2, hd3_dbc=hd3)
+
+
+# (d) KT/C
+
+def ktc_rms_v(capacitance, temperature_c):
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
+
+
+# ALL BLOCKS
+
+def extract_weights(run_dir, header, netlist, vref):
+    logs = run_all(run_dir, {"weights": weights_deck(header, netlist)})
+    printed(logs["weights"], "weights_done")
+    return read_weights(run_dir, vref)
+
+
+def extract_all(run_dir, header, netlist, vref):
+    decks = {
+        "weights": weights_deck(header, netlist),
+        "tracking": tracking_deck(header, netlist),
+        "noise": noise_deck(header, netlist),
+        "offset": offset_deck(header, netlist),
+    }
+    logs = run_all(run_dir, decks)
+    printed(logs["weights"], "weights_done")
+    printed(logs["tracking"], "tracking_done")
+    return (read_weights(run_dir, vref), read_tracking(run_dir),
+            read_comparator(logs["noise"], logs["offset"]))

@@ -1,0 +1,415 @@
+"""Behavioural model of newsar: the extracted arrays and comparator around an exact copy of the controller.
+
+Run by signoff as the command bench `model`, once for each corner and sample.
+"""
+
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from newsar import extract, spectrum
+from newsar.measure import MeasurementError
+from newsar.spectrum import SpectrumError
+
+CODES = 1024
+LSB_V = 2.0 / CODES
+VCM = 0.9
+
+# CAPACITOR INDICES, as the controller's lower bits
+C1, C2, C3, C4, C5, C6, C7, S4, S2, S1, SX, STA, STB = range(13)
+MAIN_UNITS = (46, 25, 13, 7, 4, 2, 1)
+SUB_UNITS = (4, 2, 1, 1, 0.5, 0.5)
+
+# FIXED POINT, as rtl/sar_controller.sv
+WEIGHT_FRACTION = 4
+SUB_FRACTION = 8
+SUM_FRACTION = 10
+MAIN_SHIFT = SUM_FRACTION - WEIGHT_FRACTION
+WEIGHT_WIDTH = 14
+SUB_WIDTH = 15
+WEIGHT_C4_C7 = (560, 320, 160, 80)
+SUB_DIVIDEND = 2 * 8 * 80 * (1 << (SUB_FRACTION - WEIGHT_FRACTION))
+WEIGHT_ROUND = 1 << MAIN_SHIFT
+CODE_BIAS = (512 << SUM_FRACTION) + (1 << (SUM_FRACTION - 1))
+RESET_WEIGHTS = {"c1": 3680, "c2": 2000, "c3": 1040, "sub": 176}
+TRIM_RESET = 32
+
+# QUARTER SUB UNITS OF THE SUB-DAC FRAMES
+SUB_FRAME_CAPS = (S4, S2, S1, SX, STA, STB)
+SUB_FRAME_QUARTERS = (16, 8, 4, 4, 2, 2)
+SUB_FRAME_FINAL = 1
+
+# capacitors bit-cycled after each measured one, final decision not included
+MEASURED_CAPS = {
+    C3: (C4, C5, C6, C7, S4, S2, S1, STA, STB),
+    C2: (C3, C4, C5, C6, C7, S4, S2, S1, STA, STB),
+    C1: (C2, C3, C4, C5, C6, C7, S4, S2, S1, STA, STB),
+}
+CONVERSION_CAPS = (C1, C2, C3, C4, C5, C6, C7, S4, S2, S1)
+
+# MEASUREMENT RECORDS
+RAMP_SAMPLES = 2**20
+RAMP_SPAN_V = 1.06          # beyond full scale on either side, so both end codes fill
+SINE_SAMPLES = 8192
+SINE_CYCLES = 4093          # prime, 3.997 MHz at 8 MS/s
+SINE_DBFS = -0.5
+SAMPLE_RATE = 8e6
+DEFAULT_SEED = 1
+
+NOISE_NOTE = "note: comparator noise is an estimate from .noise of the preamplifier with the latch as load"
+
+
+# ANALOG FRONT END
+
+@dataclass
+class FrontEnd:
+    """Arrays, sampling and comparator of one corner and mismatch sample, in volts."""
+    steps_p: np.ndarray                  # differential step per lowered P capacitor, fraction of vref
+    steps_n: np.ndarray
+    vref: float = 1.0
+    offset_v: float = 0.0                # comparator, referred to its input at trim 32
+    trim_step_v: float = 0.9e-3
+    noise_v: float = 0.0                 # comparator rms, an estimate from .noise
+    ktc_v: float = 0.0                   # sampled rms per side
+    tau_p: tuple = (0.0,)                # tracking time constant against (v - VCM), s
+    tau_n: tuple = (0.0,)
+    rng: np.random.Generator = field(default_factory=lambda: np.random.default_rng(DEFAULT_SEED))
+
+    def quiet(self):
+        """The same front end without noise, for DC codes."""
+        return FrontEnd(self.steps_p, self.steps_n, self.vref, self.offset_v, self.trim_step_v,
+                        0.0, 0.0, self.tau_p, self.tau_n, self.rng)
+
+    def sample(self, difference_v, slope_v_per_s=None):
+        """Held top-plate difference for each input, with tracking error and kT/C."""
+        difference = np.asarray(difference_v, dtype=float)
+        slope = np.zeros_like(difference) if slope_v_per_s is None else np.asarray(slope_v_per_s, dtype=float)
+        held = np.zeros_like(difference)
+        for sign, tau in ((1.0, self.tau_p), (-1.0, self.tau_n)):
+            pin = VCM + sign * difference / 2
+            lag = np.polynomial.polynomial.polyval(pin - VCM, tau) * sign * slope / 2
+            held += sign * (pin - lag)
+        return held + self.sampled_noise(difference.shape)
+
+    def sampled_noise(self, shape):
+        if self.ktc_v == 0.0:
+            return np.zeros(shape)
+        return self.rng.normal(0.0, math.sqrt(2.0) * self.ktc_v, shape)
+
+    def decide(self, top_difference, trim):
+        """Comparator decisions, True where the P top plate is the higher."""
+        seen = top_difference + self.offset_v - (trim - TRIM_RESET) * self.trim_step_v
+        if self.noise_v > 0.0:
+            seen = seen + self.rng.normal(0.0, self.noise_v, np.shape(top_difference))
+        return seen > 0.0
+
+    def lower(self, top_difference, comp, cap):
+        """Lower capacitor `cap` on the higher side."""
+        return np.where(comp, top_difference - self.vref * self.steps_p[cap],
+                        top_difference + self.vref * self.steps_n[cap])
+
+    def lower_one(self, top_difference, cap, on_p):
+        step = self.steps_p[cap] if on_p else -self.steps_n[cap]
+        return top_difference - self.vref * step
+
+
+def nominal_front_end(**options):
+    """Front end of ideal capacitors: one main unit is 5 LSB, one sub unit 0.6875 LSB."""
+    vref = options.pop("vref", 1.0)
+    unit = 5 * LSB_V / vref
+    sub = RESET_WEIGHTS["sub"] / 256 * LSB_V / vref
+    steps = np.array([units * unit for units in MAIN_UNITS] + [units * sub for units in SUB_UNITS])
+    return FrontEnd(steps_p=steps.copy(), steps_n=steps.copy(), vref=vref, **options)
+
+
+# CONTROLLER
+
+class Controller:
+    """Frame-level copy of rtl/sar_controller.sv, with its registers and integer arithmetic."""
+
+    def __init__(self):
+        self.weight_c1 = RESET_WEIGHTS["c1"]
+        self.weight_c2 = RESET_WEIGHTS["c2"]
+        self.weight_c3 = RESET_WEIGHTS["c3"]
+        self.weight_sub = RESET_WEIGHTS["sub"]
+        self.code_bias = CODE_BIAS
+        self.trim = TRIM_RESET
+        self.cal_fault = False
+
+    # weights in 1/1024 LSB
+    def weight(self, cap):
+        main = {C1: self.weight_c1, C2: self.weight_c2, C3: self.weight_c3,
+                C4: WEIGHT_C4_C7[0], C5: WEIGHT_C4_C7[1], C6: WEIGHT_C4_C7[2], C7: WEIGHT_C4_C7[3]}
+        if cap in main:
+            return main[cap] << MAIN_SHIFT
+        return self.weight_sub << {S4: 4, S2: 3, S1: 2, SX: 2, STA: 1, STB: 1}[cap]
+
+    def final_weight(self, last_cap):
+        return self.weight_sub << 1 if last_cap == S1 else self.weight_sub
+
+    def check_saturation(self, decisions):
+        stacked = np.array(decisions)
+        if np.all(stacked) or not np.any(stacked):
+            self.cal_fault = True
+
+    # FRAMES
+    def bit_cycle(self, analog, top, caps, magnitudes, final, start):
+        """Decide each cap in turn, then the final decision. Returns sums and decisions."""
+        total = np.full(np.shape(top), start, dtype=np.int64)
+        decisions = []
+        for cap, magnitude in zip(caps, magnitudes):
+            comp = analog.decide(top, self.trim)
+            top = analog.lower(top, comp, cap)
+            total += np.where(comp, magnitude, -magnitude)
+            decisions.append(comp)
+        comp = analog.decide(top, self.trim)
+        total += np.where(comp, final, -final)
+        decisions.append(comp)
+        return total, decisions
+
+    def trim_frame(self, analog):
+        trim = 1 << 5
+        decisions = []
+        for bit in range(5, -1, -1):
+            self.trim = trim
+            comp = bool(analog.decide(np.zeros(1), trim)[0])
+            decisions.append(comp)
+            trim = (trim & ~(1 << bit)) | (int(comp) << bit)
+            if bit:
+                trim |= 1 << (bit - 1)
+        self.trim = trim
+        self.check_saturation(decisions)
+
+    def offset_frame(self, analog):
+        top = analog.sampled_noise(1)
+        caps = CONVERSION_CAPS
+        _, decisions = self.bit_cycle(analog, top, caps, [self.weight(cap) for cap in caps],
+                                      self.final_weight(S1), 0)
+        self.check_saturation(decisions)
+        return [bool(comp[0]) for comp in decisions]
+
+    def measure_frame(self, analog, target, on_p, caps, magnitudes, final, start):
+        top = analog.lower_one(analog.sampled_noise(1), target, on_p)
+        total, decisions = self.bit_cycle(analog, top, caps, magnitudes, final, start)
+        self.check_saturation(decisions)
+        return int(total[0]), [bool(comp[0]) for comp in decisions]
+
+    def sub_frames(self, analog):
+        """P and N frames of the sub-DAC against C7, in quarter sub units."""
+        results = []
+        for on_p in (True, False):
+            total, _ = self.measure_frame(analog, C7, on_p, SUB_FRAME_CAPS, SUB_FRAME_QUARTERS,
+                                          SUB_FRAME_FINAL, 0)
+            results.append(total)
+        return results
+
+    def divide(self, results):
+        """Restoring divider: the sub unit is 10240 / M in 1/256 LSB, rounded."""
+        difference = results[1] - results[0]
+        divisor = 2 * (difference & 0xFF) if difference > 0 else 2
+        self.weight_sub = ((SUB_DIVIDEND + divisor // 2) // divisor) & ((1 << SUB_WIDTH) - 1)
+
+    def stored_weight(self, sum_p, sum_n):
+        rounded = (sum_n - sum_p) >> (MAIN_SHIFT + 1)
+        return min(max(rounded, 0), (1 << WEIGHT_WIDTH) - 1)
+
+    def measure_main(self, analog, target):
+        """P and N frames of one main capacitor, as the weight stored from them."""
+        caps = MEASURED_CAPS[target]
+        magnitudes = [self.weight(cap) for cap in caps]
+        sum_p, _ = self.measure_frame(analog, target, True, caps, magnitudes, self.final_weight(STB), 0)
+        sum_n, _ = self.measure_frame(analog, target, False, caps, magnitudes, self.final_weight(STB),
+                                      WEIGHT_ROUND)
+        return self.stored_weight(sum_p, sum_n)
+
+    def replay(self, sum_p, decisions):
+        weights = [self.weight_sub << shift for shift in (4, 3, 2, 1, 1, 0)]
+        for comp, magnitude in zip(decisions[-6:], weights):
+            sum_p += magnitude if comp else -magnitude
+        return sum_p
+
+    def decode_offset(self, offset_a, offset_b):
+        bias = CODE_BIAS
+        weights = [self.weight(cap) for cap in CONVERSION_CAPS] + [self.weight_sub << 1]
+        for bit_a, bit_b, magnitude in zip(offset_a, offset_b, weights):
+            if bit_a == bit_b:
+                bias += -magnitude if bit_a else magnitude
+        self.code_bias = bias
+
+    def calibrate(self, analog):
+        self.trim_frame(analog)
+        offset_a = self.offset_frame(analog)
+        offset_b = self.offset_frame(analog)
+        sub_results = self.sub_frames(analog)
+
+        # C3 P decides its sub-DAC while the divider still runs, so those
+        # decisions weigh nothing in the frame and are added afterwards
+        caps = MEASURED_CAPS[C3]
+        magnitudes = [self.weight(cap) if cap < S4 else 0 for cap in caps]
+        sum_p, decisions = self.measure_frame(analog, C3, True, caps, magnitudes, 0, 0)
+        self.divide(sub_results)
+        sum_p = self.replay(sum_p, decisions)
+        sum_n, _ = self.measure_frame(analog, C3, False, caps, [self.weight(cap) for cap in caps],
+                                      self.final_weight(STB), WEIGHT_ROUND)
+        self.weight_c3 = self.stored_weight(sum_p, sum_n)
+
+        self.weight_c2 = self.measure_main(analog, C2)
+        self.weight_c1 = self.measure_main(analog, C1)
+        self.decode_offset(offset_a, offset_b)
+
+    # CONVERSION
+    def convert_sums(self, analog, held):
+        caps = CONVERSION_CAPS
+        total, _ = self.bit_cycle(analog, held, caps, [self.weight(cap) for cap in caps],
+                                  self.final_weight(S1), 0)
+        return total
+
+    def correct(self, sums):
+        fine = sums + self.code_bias
+        return np.clip(fine >> SUM_FRACTION, 0, CODES - 1)
+
+    def convert(self, analog, held):
+        return self.correct(self.convert_sums(analog, held))
+
+
+# CONVERTER
+
+class Converter:
+    def __init__(self, analog, calibrated=True):
+        self.analog = analog
+        self.controller = Controller()
+        if calibrated:
+            self.controller.calibrate(analog)
+
+    def codes(self, difference_v, slope_v_per_s=None):
+        held = self.analog.sample(difference_v, slope_v_per_s)
+        return self.controller.convert(self.analog, held)
+
+    def registers(self):
+        control = self.controller
+        return {"weight_c1_lsb": control.weight_c1 / 16, "weight_c2_lsb": control.weight_c2 / 16,
+                "weight_c3_lsb": control.weight_c3 / 16, "weight_sub_lsb": control.weight_sub / 256,
+                "code_bias_lsb": control.code_bias / 1024, "trim": control.trim,
+                "cal_fault": int(control.cal_fault)}
+
+
+def ramp_inputs(samples=RAMP_SAMPLES, span=RAMP_SPAN_V):
+    return -span + 2 * span * (np.arange(samples) + 0.5) / samples
+
+
+def sine_inputs(samples=SINE_SAMPLES, cycles=SINE_CYCLES, dbfs=SINE_DBFS, rate=SAMPLE_RATE):
+    amplitude = 1.0 * 10 ** (dbfs / 20)
+    omega = 2 * math.pi * cycles / samples * rate
+    moments = np.arange(samples) / rate
+    return amplitude * np.sin(omega * moments), amplitude * omega * np.cos(omega * moments)
+
+
+def figures(analog):
+    """DNL after and before calibration, missing codes, INL and SNDR of one front end."""
+    raw = spectrum.ramp_linearity(Converter(analog, calibrated=False).codes(ramp_inputs()))
+    converter = Converter(analog)
+    linearity = spectrum.ramp_linearity(converter.codes(ramp_inputs()))
+    tone, slope = sine_inputs()
+    dynamic = spectrum.sine_spectrum(converter.codes(tone, slope), cycles=SINE_CYCLES)
+    return {
+        "dnl_lsb": linearity.dnl_worst,
+        "dnl_raw_lsb": raw.dnl_worst,
+        "missing_codes": linearity.missing + linearity.unreached,
+        "inl_lsb": linearity.inl_worst,
+        "sndr_db": dynamic.sndr_db,
+    }, {"sfdr_db": dynamic.sfdr_db, "enob": dynamic.enob, "raw_missing_codes": raw.missing + raw.unreached,
+        "inner_missing_codes": linearity.missing, "lowest_code": linearity.lowest,
+        "highest_code": linearity.highest,
+        **converter.registers()}
+
+
+# FROM BLOCK SIMULATIONS
+
+def temperature_c():
+    return float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+
+def front_end(array, tracking=None, comparator=None, vref=1.0, seed=DEFAULT_SEED):
+    capacitance = 0.5 * (array.top_capacitance_p + array.top_capacitance_n)
+    options = {"vref": vref, "rng": np.random.default_rng(seed)}
+    if tracking is not None:
+        options.update(tau_p=tracking.tau_p, tau_n=tracking.tau_n,
+                       ktc_v=extract.ktc_rms_v(capacitance, temperature_c()))
+    if comparator is not None:
+        options.update(offset_v=comparator.offset_v, trim_step_v=comparator.trim_step_v,
+                       noise_v=comparator.noise_v)
+    return FrontEnd(steps_p=array.steps_p, steps_n=array.steps_n, **options)
+
+
+def dc_codes(run_dir, header, netlist, inputs_v):
+    """Model codes, noise off and calibration included, for differential DC inputs in volts.
+
+    The weights come from the array simulation of this corner and sample in run_dir.
+    """
+    vref = extract.header_parameter(header, "vref")
+    array = extract.extract_weights(Path(run_dir) / "model_weights", header, netlist, vref)
+    converter = Converter(front_end(array, vref=vref).quiet())
+    return [int(code) for code in converter.codes(np.asarray(inputs_v, dtype=float))]
+
+
+def main():
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print("model: %s is not set" % missing, file=sys.stderr)
+        return 2
+    seed = int(os.environ.get("SIGNOFF_SEED") or DEFAULT_SEED)
+
+    start = time.monotonic()
+    try:
+        vref = extract.header_parameter(header, "vref")
+        array, tracking, comparator = extract.extract_all(run_dir, header, netlist, vref)
+        analog = front_end(array, tracking, comparator, vref, seed)
+        locked, extra = figures(analog)
+    except (MeasurementError, SpectrumError, OSError) as failure:
+        print("model: %s" % failure, file=sys.stderr)
+        return 1
+
+    for name, value in locked.items():
+        if not math.isfinite(value):
+            print("model: %s is not finite" % name, file=sys.stderr)
+            return 1
+    print("dnl_lsb = %.4f" % locked["dnl_lsb"])
+    print("dnl_raw_lsb = %.4f" % locked["dnl_raw_lsb"])
+    print("missing_codes = %d" % locked["missing_codes"])
+    print("inl_lsb = %.4f" % locked["inl_lsb"])
+    print("sndr_db = %.3f" % locked["sndr_db"])
+    print(NOISE_NOTE)
+
+    # the rest goes to the log only
+    details = {
+        "comparator_noise_mv": 1e3 * comparator.noise_v,
+        "comparator_offset_mv": 1e3 * comparator.offset_v,
+        "trim_step_mv": 1e3 * comparator.trim_step_v,
+        "top_capacitance_ff": 1e15 * 0.5 * (array.top_capacitance_p + array.top_capacitance_n),
+        "ktc_uv": 1e6 * analog.ktc_v,
+        "track_hd2_dbc": tracking.hd2_dbc,
+        "track_hd3_dbc": tracking.hd3_dbc,
+        "sub_unit_of_c7": float(np.mean(array.steps_p[S1:SX + 1] / array.steps_p[C7])),
+        "seconds": time.monotonic() - start,
+        **extra,
+    }
+    for name, value in details.items():
+        print("model: %s = %.6g" % (name, value), file=sys.stderr)
+    with open(run_dir / "model_details.txt", "w") as record:
+        for name, value in details.items():
+            record.write("%s = %.6g\n" % (name, value))
+        record.write("steps_p = %s\n" % " ".join("%.6g" % value for value in array.steps_p))
+        record.write("steps_n = %s\n" % " ".join("%.6g" % value for value in array.steps_n))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
