@@ -174,11 +174,9 @@ def levels_of(deck_text):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print("converter: %s is not set" % missing, file=sys.stderr)
+        run_dir, header, netlist = measure.signoff_paths()
+    except MeasurementError as missing:
+        print("converter: %s" % missing, file=sys.stderr)
         return 2
     fclk = float(os.environ.get("SIGNOFF_FCLK", "104e6"))
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))

@@ -1,7 +1,9 @@
 """Measurements on converter results: DC error, gain and the ngspice event tables."""
 
 import math
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -107,24 +109,23 @@ def level_at(history, time):
     return level
 
 
-def rising_edges(history):
-    edges = []
+def edges(history, level):
+    """Times at which one node's event history moves to `level` from the other level."""
+    found = []
     previous = None
-    for time, level in history:
-        if level == 1 and previous == 0:
-            edges.append(time)
-        previous = level
-    return edges
+    for time, value in history:
+        if value == level and previous == 1 - level:
+            found.append(time)
+        previous = value
+    return found
+
+
+def rising_edges(history):
+    return edges(history, 1)
 
 
 def falling_edges(history):
-    edges = []
-    previous = None
-    for time, level in history:
-        if level == 0 and previous == 1:
-            edges.append(time)
-        previous = level
-    return edges
+    return edges(history, 0)
 
 
 def bus_value(histories, names, time):
@@ -173,6 +174,14 @@ def value_at(waves, name, time):
     if time < series[0] or time > series[-1]:
         raise MeasurementError("%s has no sample at %g s" % (name, time))
     return float(np.interp(time, series, waves[name]))
+
+
+def signoff_paths():
+    """Run folder, corner header and cell netlist that the sign-off tool hands a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise MeasurementError("%s is not set" % missing) from None
 
 
 def finite(value, name):

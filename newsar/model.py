@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from newsar import extract, spectrum
+from newsar import extract, measure, spectrum
 from newsar.measure import MeasurementError
 from newsar.spectrum import SpectrumError
 
@@ -359,11 +359,9 @@ def dc_codes(run_dir, header, netlist, inputs_v):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print("model: %s is not set" % missing, file=sys.stderr)
+        run_dir, header, netlist = measure.signoff_paths()
+    except MeasurementError as missing:
+        print("model: %s" % missing, file=sys.stderr)
         return 2
     seed = int(os.environ.get("SIGNOFF_SEED") or DEFAULT_SEED)
 

@@ -19,7 +19,30 @@ newsar is a 10-bit, 8 MS/s fully differential SAR ADC on SKY130 for the I or Q b
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of 2026-12-23 on this machine (`signoff run signoff/newsar.toml`, the clean run of its fault check). The arrays are not drawn yet, so every transistor figure is on the schematic arrays with estimated wire loads, not on extracted arrays. Noise figures are estimates from .noise.
+
+| Row | Limit | Result | Corners | Source | Status |
+|---|---|---|---|---|---|
+| DC error after calibration, 4 inputs | 2 LSB | 1.05 LSB (tt), 0.64 (ss), 0.25 (ff) | tt, ss, ff | transistors | met |
+| DC error, five mismatch samples | 2 LSB | 0.40 to 1.05 LSB | tt | transistors | met |
+| DC error at 10 MS/s (stretch) | 2 LSB | 1.05 LSB | tt | transistors | met |
+| Gain error (reported) | none | -0.19 to +1.35 % | tt, ss, ff | transistors | reported |
+| Analog and reference power at 8 MS/s | 1.2 mW | 0.13 mW | tt | transistors | met |
+| Comparator, 1 mV resolves while common mode falls | 4 ns | 2.50 ns (-40 C), 1.73 ns (85 C) | ss | schematic | met |
+| Comparator input noise | 0.6 mV | 0.22 to 0.38 mV | tt, ss, ff | schematic, .noise estimate | met |
+| Sub-DAC weight through the bridge | 1.0 Cu | 1.115 to 1.140 Cu | tt, ss, ff | schematic | met |
+| Bias start-up, tail current 1 us after the ramp | 0.95 | 1.00 | tt, ss, ff | schematic | met |
+| Model agreement with the transistor codes | 1 LSB | 1 LSB | tt, ss, ff | model and transistors | met |
+| Model DNL after calibration | 0.7 LSB | 0.45 to 0.81 LSB (1.26 to 1.84 before) | tt, ss, ff, 4 samples | model | pending |
+| Model missing codes | 0 | 28 to 31, all at the ends of the range | tt, ss, ff, 4 samples | model | pending |
+| Model SNDR, -0.5 dBFS near 4 MHz | 55 dB | 55.8 to 56.5 dB (tt), 34.8 to 35.6 (ss), 53.4 to 53.9 (ff) | tt, ss, ff, 4 samples | model | pending |
+| Logic bench: first corrected code | 160 cycles | 154 | | RTL | met |
+| Logic bench failures | 0 | 0 of 9 cases | | RTL | met |
+| Reset test, unknown outputs | 0 | 0 | | RTL, Icarus | met |
+| Controller setup and hold slack, 5 % derate | 0 ns | +0.49 ns and +0.14 ns | slow, fast | routed on sky130hd | met |
+| Controller routing violations | 0 | 0 | | routed on sky130hd | met |
+
+The first corrected code comes 154 cycles after reset release. One typical converter run (calibration and twelve conversions, 3 us of simulated time) took 4 min 29 s on one thread on 2026-12-23. The rows still open, with their reasons, are in `signoff/pending`, and the design failures met so far are described in `doc/notes/`.
 
 ## Setting up
 
@@ -38,12 +61,14 @@ make test
 |---|---|
 | `make typ` | whole converter on transistors at the typical corner: calibrate, then convert the DC set |
 | `make corners` | the same at tt, ss and ff, and five fixed-seed mismatch samples at tt |
+| `make model CORNER=tt` | block simulations at one corner, then the model: DNL, INL, missing codes, SNDR |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd |
 | `make cosim` | builds the controller into `build/cosim/newsar_cosim.so` for d_cosim |
 | `make logic-bench` | Verilator bench of the controller around a behavioural array and comparator |
 | `make logic-reset` | Icarus reset test of the controller |
 | `make test` | everything that CI runs |
 
-`make array`, `make model` and `make datasheet` are not built yet and are listed in `signoff/pending`.
+`make model CORNER=ss` runs the Python model at one corner with its four mismatch samples. `make array` and `make datasheet` are not built yet and are listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -53,6 +78,8 @@ make test
 | `benches/` | ngspice decks, one for each bench |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `tb/` | logic bench and reset test |
-| `newsar/` | the converter bench and the measurement code (Python) |
+| `newsar/` | the converter bench, the measurement code and the model (Python) |
+| `flow/` | the controller's flow configuration and constraints |
+| `tests/` | pytest cases, planted faults (`tests/faults/`) and project-written inputs (`tests/cases/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and failure notes |
