@@ -78,8 +78,8 @@ names another run.
      - The CI time estimate left out agreement runs and planted faults.
      - serious
      - One converter run per corner, held under 6 minutes on one thread.
-     - One typical converter run took 4 min 29 s on one thread; the whole
-       sign-off run is timed in CI.
+     - One typical converter run took 4 min 29 s on one thread. The whole
+       CI run on a clean clone took 20 min 50 s on 8 cores on 2026-12-23.
    * - R9
      - The offset was decoded with nominal weights.
      - minor

@@ -53,7 +53,7 @@ python3 -m pip install pytest numpy
 make test
 ```
 
-`make test` is the test command that CI runs: the pytest cases of the measurement code, the pending list, and `signoff run` on every configuration in `signoff/`.
+`make test` is the test command that CI runs: the pytest cases of the measurement code, the spectrum code and the model, the pending list, and `signoff run` on every configuration in `signoff/`. On a clean clone it took 20 min 50 s on 8 cores on 2026-12-23 and ended with `SIGNOFF OPEN`, every failing item being on the pending list.
 
 ## Commands
 
