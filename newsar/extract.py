@@ -167,6 +167,22 @@ xwires topp topn subp subn outp outn q clk 0 wire_loads
 """
 
 
+def top_plate_record(analysis, name):
+    """Control block that runs one transient and writes both top plates to NAME.dat."""
+    return """
+.control
+set num_threads=1
+save topp topn
+%s
+linearize topp topn
+wrdata %s.dat v(topp) v(topn)
+echo "%s_done = 1"
+quit
+.endc
+.end
+""" % (analysis, name, name)
+
+
 def plate_nodes(side, driven=True):
     return " ".join(("%s%s" % (plate, side)) if driven else "vref" for plate in PLATES)
 
@@ -209,18 +225,7 @@ rrstb rstbs rstb 50
             side, side, start * 1e9, (start + 0.1e-9) * 1e9, CHARGE_CURRENT,
             (start + CHARGE_TIME) * 1e9, CHARGE_CURRENT, (start + CHARGE_TIME + 0.1e-9) * 1e9))
     stop = charge_start + 4 * CHARGE_TIME + 2e-9
-    lines.append("""
-.control
-set num_threads=1
-save topp topn
-tran 20p %.4gn
-linearize topp topn
-wrdata weights.dat v(topp) v(topn)
-echo "weights_done = 1"
-quit
-.endc
-.end
-""" % (stop * 1e9))
+    lines.append(top_plate_record("tran 20p %.4gn" % (stop * 1e9), "weights"))
     return "\n".join(lines)
 
 
@@ -357,18 +362,8 @@ rinp sp inp 50
 rinn sn inn 50
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
-
-.control
-set num_threads=1
-save topp topn
-tran 0.1n %(stop)gn %(settle)gn 0.1n
-linearize topp topn
-wrdata tracking.dat v(topp) v(topn)
-echo "tracking_done = 1"
-quit
-.endc
-.end
-""" % {"a": TONE_AMPLITUDE, "f": TONE_HZ, "stop": TRACK_STOP * 1e9, "settle": TRACK_SETTLE * 1e9})
+""" % {"a": TONE_AMPLITUDE, "f": TONE_HZ})
+    lines.append(top_plate_record("tran 0.1n %gn %gn 0.1n" % (TRACK_STOP * 1e9, TRACK_SETTLE * 1e9), "tracking"))
     return "\n".join(lines)
 
 

@@ -182,9 +182,3 @@ def signoff_paths():
         return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise MeasurementError("%s is not set" % missing) from None
-
-
-def finite(value, name):
-    if value is None or not math.isfinite(value):
-        raise MeasurementError("%s is missing" % name)
-    return value
