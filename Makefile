@@ -5,8 +5,9 @@ CORNER ?= tt
 include mk/logic.mk
 include mk/flow.mk
 include mk/array.mk
+include mk/datasheet.mk
 
-.PHONY: all typ corners model crossings test pytest signoff pending clean
+.PHONY: all typ corners model crossings test pytest signoff pending clean datasheet datasheet-check
 
 all: cosim
 
@@ -42,7 +43,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest pending signoff
+test: pytest pending signoff datasheet-check
 
 clean:
 	rm -rf build

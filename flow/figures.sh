@@ -7,6 +7,7 @@ reports=$project/build/flow/reports/sky130hd/sar_controller/base
 logs=$project/build/flow/logs/sky130hd/sar_controller/base
 slack_report=$reports/6_corner_slack.rpt
 drc_report=$reports/5_route_drc.rpt
+typical_report=$reports/6_typical.rpt
 route_log=$logs/5_2_route.log
 
 fail() {
@@ -15,9 +16,9 @@ fail() {
 }
 
 # REPORTS PRESENT AND CURRENT
-for report in "$slack_report" "$drc_report" "$route_log"; do
+for report in "$slack_report" "$drc_report" "$route_log" "$typical_report"; do
   [ -f "$report" ] || fail "missing $report"
-  for input in rtl/sar_controller.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl; do
+  for input in rtl/sar_controller.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/typical.tcl; do
     [ "$report" -nt "$project/$input" ] || fail "$report is older than $input"
   done
 done
@@ -47,6 +48,29 @@ violations=$(grep -o 'Number of violations = [0-9]*' "$route_log" | tail -n 1 | 
 listed=$(grep -c 'violation type' "$drc_report" || true)
 [ "$listed" = "$violations" ] || fail "$drc_report lists $listed violations, the route log $violations"
 
+# TYPICAL CORNER
+# Each value must appear exactly once, at the tt Liberty and the constraint's clock.
+typical() {
+  awk -v key="$1" '
+    $1 == key && NF == 2 { count++; value = $2 }
+    END {
+      if (count != 1) exit 1
+      print value
+    }' "$typical_report"
+}
+liberty=$(typical liberty) || fail "no Liberty named in $typical_report"
+[ "$liberty" = sky130_fd_sc_hd__tt_025C_1v80.lib ] || fail "$typical_report is at $liberty, not tt 25 C 1.80 V"
+constraint=$(awk '$1 == "create_clock" { for (i = 2; i < NF; i++) if ($i == "-period") print $(i + 1) }' \
+  "$project/flow/constraint.sdc")
+period=$(typical clock_period_ns) || fail "no clock period in $typical_report"
+awk -v a="$period" -v b="$constraint" 'BEGIN { exit !(b != "" && a == b + 0) }' \
+  || fail "$typical_report is at a clock period of $period ns, the constraints at ${constraint:-none}"
+number='^[0-9]+(\.[0-9]+)?$'
+area=$(typical cell_area_um2) && [[ $area =~ $number ]] || fail "no cell area in $typical_report"
+power=$(typical total_power_mw) && [[ $power =~ $number ]] || fail "no total power in $typical_report"
+
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
+echo "controller_area_um2 = $area"
+echo "controller_power_mw = $power"

@@ -1,6 +1,6 @@
 FLOW_WORK   := build/flow
 FLOW_INPUTS := rtl/sar_controller.sv flow/config.mk flow/constraint.sdc \
-               flow/post_cts.tcl flow/corner_slack.tcl flow/run.sh
+               flow/post_cts.tcl flow/corner_slack.tcl flow/typical.tcl flow/run.sh
 
 .PHONY: flow flow-figures
 

@@ -167,15 +167,25 @@ def analyse(events, waves, tclk, vref_nominal, levels, log_text):
 
 
 def model_difference(array, vref, dc_set):
-    """Largest difference between the model's codes, noise off, and the transistor codes."""
+    """Largest difference between the model's codes, noise off, and the transistor codes, and the
+    same for the model's code before its final shift.
+
+    The fine code covers k to k + 1 where the model gives code k, so it is taken
+    from the middle of the transistor code, k + 0.5. Within 1 LSB there the
+    codes cannot differ by more than one.
+    """
+    if not dc_set:
+        raise MeasurementError("no DC input to compare the model with")
     inputs = [entry[0] for entry in dc_set]
     transistor = [entry[1] for entry in dc_set]
     predicted = model.dc_codes(array, vref, inputs)
-    if len(predicted) != len(transistor):
+    fine = model.dc_fine_codes(array, vref, inputs)
+    if len(predicted) != len(transistor) or len(fine) != len(transistor):
         raise MeasurementError("the model returned %d codes for %d inputs" % (len(predicted), len(inputs)))
-    for entry, code in zip(dc_set, predicted):
-        print("model: %+.4f V transistor %d model %d" % (entry[0], entry[1], code))
-    return float(max(abs(a - b) for a, b in zip(predicted, transistor)))
+    for entry, code, real in zip(dc_set, predicted, fine):
+        print("model: %+.4f V transistor %d model %d fine %.3f" % (entry[0], entry[1], code, real))
+    coarse = max(abs(a - b) for a, b in zip(predicted, transistor))
+    return float(coarse), float(max(abs(real - code - 0.5) for real, code in zip(fine, transistor)))
 
 
 def levels_of(deck_text):
@@ -205,7 +215,8 @@ def main():
         figures = analyse(events, waves, 1.0 / fclk, vref, levels_of(deck), log_text)
         array = extract.extract_weights(run_dir / "model_weights", header, netlist, vref)
         figures["top_fixed_cu"] = array.fixed_units()
-        figures["model_diff_lsb"] = model_difference(array, vref, figures.pop("dc_set"))
+        figures["model_diff_lsb"], figures["model_diff_fine_lsb"] = model_difference(array, vref,
+                                                                                    figures.pop("dc_set"))
     except (ValueError, OSError, KeyError) as failure:
         print("converter: %s" % failure, file=sys.stderr)
         return 1

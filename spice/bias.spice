@@ -13,7 +13,7 @@ xres degen vss vss sky130_fd_pr__res_high_po w=1 l=30 ; sets gm of the reference
 * START-UP
 xpull1 pull vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, always on
 xpull2 kick vss pull vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two in series, the longer bins fail at ss
-xsense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds kick low once the reference runs
+xsense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; holds kick low once the reference runs, wide enough to do so at ff, 85 C with high resistors
 xkick pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends

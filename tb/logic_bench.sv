@@ -12,9 +12,11 @@ module logic_bench;
   localparam int  HALF_PERIOD  = 4808;   // ps, 104 MHz
   localparam int  RAMP_INPUTS  = 97;
   localparam int  CAL_LIMIT    = 400;    // edges allowed for calibration
+  localparam int  FIRST_CODE_LIMIT = 160; // edges from reset release to the first code
   localparam int  CODE_LIMIT   = 1;      // code error allowed, LSB
   localparam real C3_LIMIT     = 0.15;   // stored C3 error allowed, LSB
   localparam real SUB_LIMIT    = 0.05;   // stored sub unit error allowed, LSB
+  localparam real SLOPE_LIMIT  = 1.0e-3; // code slope error allowed on the ramp
   localparam real CLIP_MARGIN  = 5.0e-3; // V beyond the array's range that must clip
   localparam real C3_MIDWAY    = 0.063;  // Cu added to C3 in the midway case
 
@@ -139,13 +141,81 @@ module logic_bench;
     foreach (levels[i]) inputs.push_back(levels[i]);
   endtask
 
+  // FRAME MONITOR
+  // Frames are counted by the rising edge of latch_en from reset release: 1 is
+  // the trim search, 2 and 3 the offset frames, 4 and 5 the sub-DAC frames, 6
+  // to 11 the C3, C2 and C1 frames, and every later one a conversion.
+  string       case_name;
+  int          frame;
+  int          precharge;         // cycles with a gate on and latch_en low
+  int          sq_lowered;
+  int          frame_errors;
+  bit          gates_before, latch_before;
+  logic [13:0] lower_p_before, lower_n_before;
+  bit          counting;
+
+  function automatic int expected_precharge(input int index);
+    if (index >= 12) return 2;
+    return index >= 6 ? 1 : 2;
+  endfunction
+
+  task automatic frame_error(input string message);
+    if (frame_errors < 3) $display("%s: frame %0d %s", case_name, frame, message);
+    frame_errors++;
+  endtask
+
+  task automatic reset_monitor();
+    frame          = 0;
+    precharge      = 0;
+    sq_lowered     = 0;
+    frame_errors   = 0;
+    gates_before   = 1'b1;
+    latch_before   = 1'b0;
+    lower_p_before = '0;
+    lower_n_before = '0;
+  endtask
+
+  always @(negedge clk) if (counting && rst_n) begin
+    if (latch_en && !latch_before) begin
+      frame++;
+      if (frame > 1 && precharge != expected_precharge(frame))
+        frame_error($sformatf("had %0d precharge cycles, expected %0d", precharge,
+                              expected_precharge(frame)));
+      sq_lowered = 0;
+    end
+    if (!latch_en && latch_before) begin
+      if (sq_lowered != ((frame >= 4 && frame <= 11) ? 1 : 0))
+        frame_error($sformatf("lowered Sq %0d times", sq_lowered));
+      precharge = 0;
+    end
+
+    // the input gate in conversions, the calibration gate before them
+    if (!latch_en && (sample || sample_cal)) begin
+      precharge++;
+      if (frame >= 11 ? (!sample || sample_cal) : (sample || !sample_cal))
+        frame_error($sformatf("precharges with sample %b and sample_cal %b", sample, sample_cal));
+    end
+
+    // A bottom plate that moves while a gate is still on, or on the edge that
+    // turns it off, loses charge to the gate.
+    if ((lower_p | lower_n) != '0 && (sample || sample_cal || gates_before))
+      frame_error("lowers a capacitor while a gate is on or turning off");
+
+    if (lower_p[13] && !lower_p_before[13]) sq_lowered++;
+    if (lower_n[13] && !lower_n_before[13]) sq_lowered++;
+
+    gates_before   = sample || sample_cal;
+    latch_before   = latch_en;
+    lower_p_before = lower_p;
+    lower_n_before = lower_n;
+  end
+
   // CASE RUN
   int  failures = 0;
   int  cases = 0;
   int  worst_first = 0;
   int  edges;
   int  first_code;
-  bit  counting;
 
   always @(posedge clk) if (counting) edges++;
 
@@ -163,6 +233,9 @@ module logic_bench;
     real stored [8];
     real ideal, error, input_v, c3_limit;
     int  ideal_code;
+    int  slope_count = 0;
+    real slope = 0.0;
+    real ideal_sum = 0.0, code_sum = 0.0, cross_sum = 0.0, square_sum = 0.0;
 
     if (clip_set) clip_inputs();
     else          ramp_inputs();
@@ -179,6 +252,8 @@ module logic_bench;
     vin        = inputs[0];
     held       = 0.0;
     first_code = -1;
+    case_name  = name;
+    reset_monitor();
     repeat (2) @(posedge clk_adc);
     edges    = 0;
     counting = 1'b1;
@@ -200,7 +275,13 @@ module logic_bench;
     while (checked < count && edges < CAL_LIMIT + 14 * (count + 4)) begin
       @(negedge clk);
       if (valid) begin
-        if (first_code < 0) first_code = edges;
+        if (first_code < 0) begin
+          first_code = edges;
+          if (!cal_done) begin
+            $display("%s: first code before cal_done", name);
+            case_failures++;
+          end
+        end
         if (sampled.size() == 0) begin
           $display("%s: code without a sampled input", name);
           case_failures++;
@@ -215,6 +296,13 @@ module logic_bench;
           error = real'(code) - ideal;
           if (error < 0.0) error = -error;
           if (error > worst && ideal_code > 0 && ideal_code < 1023) worst = error;
+          if (ideal_code > 0 && ideal_code < 1023) begin
+            slope_count++;
+            ideal_sum  += ideal;
+            code_sum   += real'(code);
+            cross_sum  += ideal * real'(code);
+            square_sum += ideal * ideal;
+          end
           if (int'(code) - ideal_code > CODE_LIMIT || ideal_code - int'(code) > CODE_LIMIT) begin
             $display("%s: code %0d against ideal %.2f", name, code, ideal);
             case_failures++;
@@ -242,6 +330,29 @@ module logic_bench;
       case_failures++;
     end
     if (first_code < 0) first_code = expect_fault ? 0 : edges;
+    if (!expect_fault && first_code > FIRST_CODE_LIMIT) begin
+      $display("%s: first code at edge %0d", name, first_code);
+      case_failures++;
+    end
+    if (frame < 12) begin
+      $display("%s: only %0d frames seen", name, frame);
+      case_failures++;
+    end
+    case_failures += frame_errors;
+
+    // A code unit other than 83/16 LSB shows as a slope away from one, which
+    // the 1 LSB code check alone passes near mid-scale.
+    if (!expect_fault && !clip_set && slope_count < 2) begin
+      $display("%s: %0d codes inside the range, too few for a slope", name, slope_count);
+      case_failures++;
+    end else if (!expect_fault && !clip_set) begin
+      slope = (real'(slope_count) * cross_sum - ideal_sum * code_sum)
+              / (real'(slope_count) * square_sum - ideal_sum * ideal_sum);
+      if (slope - 1.0 > SLOPE_LIMIT || 1.0 - slope > SLOPE_LIMIT) begin
+        $display("%s: code slope %.5f against the ideal code", name, slope);
+        case_failures++;
+      end
+    end
 
     // stored weights
     stored[0] = real'(dut.weight_c1) / 64.0;
@@ -257,6 +368,14 @@ module logic_bench;
       $display("%s: stored C3 %.4f against %.4f", name, stored[2], truth[2]);
       case_failures++;
     end
+
+    // whole units on an exact array, within the frame quantisation
+    if (exact)
+      for (int k = 0; k < 2; k++)
+        if (stored[k] - truth[k] > truth[7] / 8.0 || truth[k] - stored[k] > truth[7] / 8.0) begin
+          $display("%s: stored C%0d %.4f against %.4f", name, k + 1, stored[k], truth[k]);
+          case_failures++;
+        end
 
     // a sub unit error hides inside the code tolerance, so it is held on its own
     if (!expect_fault && (stored[7] - truth[7] > SUB_LIMIT || truth[7] - stored[7] > SUB_LIMIT)) begin
@@ -283,6 +402,7 @@ module logic_bench;
       $display("%s_worst_code_error_lsb = %.3f", name, worst);
       $display("%s_first_code_cycles = %0d", name, first_code);
     end
+    if (!expect_fault && !clip_set) $display("%s_code_slope = %.5f", name, slope);
     if (clip_set) $display("%s_clipped_inputs = %0d", name, clipped);
     $display("%s_failures = %0d", name, case_failures);
 
@@ -318,6 +438,11 @@ module logic_bench;
     // C3 residue at 1.9 quarter sub units, just short of midway between two
     // odd quarters, where a frame that ends on Stb keeps 0.9 of a quarter
     run_case("c3_midway",    1.06,  0.01e-3, 0.0, C3_MIDWAY, 0.0, 1'b1, 1'b0, 1'b1);
+
+    // Whole units and equal sides, so that the stored weights must come out
+    // as 46, 25 and 13 times 332, and the end set with no residual offset.
+    run_case("exact_ramp",   1.0,   3.0e-3, 0.0, 0.0,   0.0,  1'b1, 1'b0, 1'b1);
+    run_case("exact_clip",   1.0,   3.0e-3, 0.0, 0.0,   0.0,  1'b1, 1'b0, 1'b1, 1'b1);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from newsar import model, spectrum
+from newsar import converter, extract, model, spectrum
+from newsar.measure import MeasurementError
 from newsar.model import C1, C7, LSB_V, S1, UNIT_LSB
 
 RANGE_V = 0.95
@@ -369,3 +370,41 @@ def test_noise_lowers_sndr_as_expected():
     ceiling = 10 * np.log10(amplitude_lsb**2 / 2 / noise_lsb**2)
     assert noisy.sndr_db < quiet.sndr_db - 3
     assert noisy.sndr_db == pytest.approx(ceiling, abs=1.5)
+
+
+# AGAINST THE TRANSISTORS
+
+DC_LEVELS_V = [-0.95, -0.31, 0.33, 0.95]
+
+
+def nominal_array():
+    analog = model.nominal_front_end()
+    return extract.Array(steps_p=analog.steps_p, steps_n=analog.steps_n, top_capacitance_p=1.7e-12,
+                         top_capacitance_n=1.7e-12)
+
+
+def test_fine_codes_lie_inside_their_codes_and_follow_the_input():
+    inputs = np.linspace(-0.95, 0.95, 77)
+    codes = model.dc_codes(nominal_array(), 1.0, inputs)
+    fine = np.array(model.dc_fine_codes(nominal_array(), 1.0, inputs))
+    assert np.all(fine >= codes) and np.all(fine < np.array(codes) + 1)
+    assert np.max(np.abs(fine - (512.5 + inputs / LSB_V))) < 1.0
+
+
+def test_model_difference_gives_the_code_and_fine_differences(capsys):
+    fine = model.dc_fine_codes(nominal_array(), 1.0, DC_LEVELS_V)
+    codes = model.dc_codes(nominal_array(), 1.0, DC_LEVELS_V)
+    for shift in ([0, 0, 0, 0], [0, 1, 0, -2]):
+        transistor = [code + step for code, step in zip(codes, shift)]
+        coarse, fine_difference = converter.model_difference(nominal_array(), 1.0,
+                                                             list(zip(DC_LEVELS_V, transistor)))
+        assert coarse == max(abs(step) for step in shift)
+        assert fine_difference == pytest.approx(max(abs(real - code - 0.5) for real, code in zip(fine, transistor)))
+    assert fine_difference > 2.0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("model: ")]
+    assert len(lines) == 8 and all(" fine " in line for line in lines)
+
+
+def test_model_difference_of_an_empty_dc_set_fails():
+    with pytest.raises(MeasurementError, match="no DC input"):
+        converter.model_difference(nominal_array(), 1.0, [])

@@ -19,7 +19,7 @@ Reset release passes through a two-flop synchroniser, and the frames below follo
 | C1 P, N | 2 x 15 | edge 1 | C1 at edge 2 | C2 .. C7, S4, S2, S1, Sta, Stb, Sq | 111 to 140 |
 | first conversion | 13 | edge 2 | C1 on the higher side | C1 .. S1 | 141 to 153 |
 
-The first code is registered with valid at edge 154, against the limit of 160 cycles (logic bench, 2026-12-24). cal_en falls at edge 140 and cal_done rises at edge 153. In the measurement frames the comparison made before the capacitor is lowered is not used.
+The first code is registered with valid at edge 154, against the limit of 160 cycles (`make logic-bench`, 2026-12-24). cal_en falls at edge 140 and cal_done rises at edge 153. In the measurement frames the comparison made before the capacitor is lowered is not used.
 
 quiet, a further output, is high through the sub-DAC, C3, C2 and C1 frames and puts the preamp in its quieter, slower setting (see the note on comparator noise in calibration frames).
 
@@ -89,16 +89,35 @@ The instance in spice/newsar_core.spice reads `actl [comp rst_n clk] [ln13 .. ln
 | offset_pos40 | 1.1 | +40 mV | beyond the trim range, cal_fault expected | ramp |
 | clip_low, clip_high | 1.0 | 3 mV | C1 0.3 Cu light, residual offset +0.5 and -0.5 LSB | ends |
 | c3_midway | 1.06 | 0.01 mV | whole units and equal sides, C3 residue at 1.9 quarter sub units | ramp |
+| exact_ramp, exact_clip | 1.0 | 3 mV | whole units and equal sides | ramp, ends |
 
 The ramp is 97 DC inputs from -0.95 to +0.95 V. The end set is -1.2, -1.0, -0.99, -0.5, 0, 0.5, 0.99, 1.0 and 1.2 V, of which six lie more than 5 mV beyond the array's range.
 
-A check fails when a code is more than 1 LSB from the rounded ideal code, when an input more than 5 mV beyond the array's range gives anything but exactly 0 or 1023, when fewer than six end-set inputs lie beyond the range, when cal_fault differs from its expected value, or when calibration or a code does not arrive. Stored weights are checked as well.
+A check fails when a code is more than 1 LSB from the rounded ideal code, when an input more than 5 mV beyond the array's range gives anything but exactly 0 or 1023, when fewer than six end-set inputs lie beyond the range, when cal_fault differs from its expected value, or when calibration or a code does not arrive. The code checks are extended as follows.
+
+- The first code must come at most 160 edges after reset release, and cal_done must already be high when it does.
+- On the ramp, the least-squares slope of the codes against the ideal codes (ends excluded) must be within 0.1 % of one. A code unit of 333/64 LSB instead of 332/64 gives 0.3 %, which the 1 LSB code check alone catches only near the ends of the ramp.
+
+Stored weights are checked as well.
 
 - C3 within 0.15 LSB of the truth in c3_heavy and c3_light.
-- C3 within S1/8 of the truth in c3_midway, where a frame that ends on Stb stores it about 0.9 quarter sub unit (0.15 LSB) off. The RTL stores it 0.077 LSB off, against S1/8 = 0.086 LSB.
+- C1, C2 and C3 within S1/8 of the truth in the cases with whole units (c3_midway, exact_ramp, exact_clip), which means 46, 25 and 13 times 332 in 1/64 LSB where C3 is whole. In c3_midway a frame that ends on Stb stores C3 about 0.9 quarter sub unit (0.15 LSB) off. The RTL stores it 0.077 LSB off, against S1/8 = 0.086 LSB.
 - The sub unit within 0.05 LSB of the truth in every case that expects no fault, because a wrong sub unit alone stays inside the code tolerance.
 
 The sub-DAC frames leave 1.375 S1 of range beyond C7, which is 0.9 LSB with the sub-DAC at 1.0 Cu. That is why the end-set cases carry 0.5 LSB of residual offset and not the 0.95 LSB of the C3 cases. A trimmed comparator leaves at most half a trim step (about 0.25 LSB).
+
+The frames are checked from the controller outputs. A frame is counted at each rising edge of latch_en, and its precharge is the number of edges at which a gate is on while latch_en is low.
+
+| Frames | Precharge | Gate | Sq lowered |
+|---|---|---|---|
+| offset A, B | 2 | sample_cal | never |
+| sub-DAC P, N | 2 | sample_cal | once |
+| C3, C2, C1 P and N | 1 | sample_cal | once |
+| conversions | 2 | sample | never |
+
+A capacitor that is lowered while a gate is on, or at the edge that turns the gate off, fails the case in every frame. Fewer than twelve frames before the case ends fail it too.
+
+All 14 cases pass, with the first code at edge 154 and code slopes between 0.9995 and 1.0004 (`make logic-bench`, 2026-12-24). Each new check was tried once on a modified copy of the RTL: a code unit of 333, two precharge cycles in the C3 frames, one precharge cycle in the sub-DAC frames, C2 lowered at the edge that turns the gate off, C3 frames without Sq, Sq at twice its weight and a trim frame seven edges longer each made the bench fail.
 
 `make logic-registers` runs the same bench and rewrites tests/cases/logic_bench_registers.csv from its `csv:` lines. The file holds, for every case without residual offset, the stored registers, the trim code, cal_fault and a checksum of its codes (the sum of each code times its place in the case, from 1). tests/test_model.py repeats each case in the model and must match every value exactly.
 

@@ -1,0 +1,15 @@
+# Start-up kick left on at ff, 85 C with high resistors
+
+## Failure
+
+At the ff_passives_high crossing (ff, 1.98 V, 85 C, high resistors and capacitors) the preamp tail current was at 0.895 of its later value 1 us after a 1 us supply ramp, and still rising 30 us later. The beta multiplier itself had settled within 1 us. The kick node sat at 0.58 V and crept upwards, so the kick device stayed partly on and kept pulling pbias down.
+
+## Cause
+
+With the high resistor corner the reference runs at a low nbias (0.61 V). The sense device, 2 um by 1 um with nbias on its gate, then only just balances the two series pull-ups, which leaves the kick node near the kick device's threshold at 85 C.
+
+## Fix
+
+The sense device is 6 um by 1 um. The kick node is now pulled low at every crossing, and the start-up bench gives 1.00 at the three sign-off corners and at all five crossings after both the 1 us and the 100 us ramp (`signoff sim signoff/newsar.toml startup` and `signoff sim benches/crossings.toml startup --corner CROSSING`, 2026-12-24). The settled tail current at tt, ss and ff is unchanged to five digits.
+
+Two earlier changes were tried at the same crossing and rejected. A wider kick device (1 um) held the current 10 % high after both ramps, and a weaker sense device left the kick on at four times the current.
