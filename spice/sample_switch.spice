@@ -15,7 +15,7 @@ xdp top on top vdda sky130_fd_pr__pfet_01v8_lvt w={wp/2} l=0.35 ad={0.29*wp/2} a
 xcb boost bottom sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, eight times the boosted nodes, for 88 % of vdda on the gate
 xin in upper bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only carries the bottom plate and its parasitics
 xbottom bottom charge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcharge vdda upper boost boost sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard vt, the lvt device leaked the boost charge into vdda during long tracking when hot; refills within one 9.62 ns hold at ss
+xcharge vdda upper boost boost sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within one 9.62 ns hold at ss
 
 * GATE DRIVE
 * The pfets sit in their own well on the boost node. The cascode takes its

@@ -8,6 +8,7 @@ import pytest
 from newsar import extract, model, spectrum
 from newsar.model import C1, C2, EFFECTS, LSB_V, S4, SX, UNIT_LSB
 from newsar.spectrum import SpectrumError
+from test_model import reference_codes
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT_STEP = UNIT_LSB * LSB_V          # one unit weighs 83/16 LSB at vref = 1 V
@@ -277,22 +278,6 @@ def test_one_capacitor_error_alone_gives_its_dnl_and_calibration_removes_it(extr
 
 # NOISE OFF
 
-# A plain SAR in LSB, the final decision worth half of S1, on weights that the
-# registers hold exactly.
-def plain_codes(weights_lsb, sub_unit_lsb, inputs_lsb, bias_lsb=512.5):
-    steps = list(weights_lsb) + [4 * sub_unit_lsb, 2 * sub_unit_lsb, sub_unit_lsb]
-    codes = []
-    for residue in inputs_lsb:
-        total = 0.0
-        for step in steps:
-            sign = 1.0 if residue > 0 else -1.0
-            total += sign * step
-            residue -= sign * step
-        total += (1.0 if residue > 0 else -1.0) * sub_unit_lsb / 2
-        codes.append(min(max(math.floor(bias_lsb + total), 0), 1023))
-    return np.array(codes)
-
-
 def test_noise_off_with_ideal_capacitors_gives_exactly_the_ideal_codes():
     # A sub-DAC of 1.0602 Cu makes the sub unit 176/256 LSB, which the sub
     # register holds exactly, so the arithmetic has no rounding left.
@@ -305,7 +290,7 @@ def test_noise_off_with_ideal_capacitors_gives_exactly_the_ideal_codes():
     weights = [units * UNIT_LSB for units in model.MAIN_UNITS]
 
     converter = model.Converter(analog, calibrated=False)
-    assert np.array_equal(converter.codes(inputs), plain_codes(weights, 176 / 256, inputs_lsb))
+    assert np.array_equal(converter.codes(inputs), reference_codes(weights, 176 / 256, inputs_lsb))
 
     # The RTL stores the same main weights for every whole-unit case of the
     # logic bench. The sub unit comes from a whole count of eighth units, and
@@ -315,7 +300,7 @@ def test_noise_off_with_ideal_capacitors_gives_exactly_the_ideal_codes():
     control = converter.controller
     assert (control.weight_c1, control.weight_c2, control.weight_c3) == (15272, 8300, 4316)
     assert abs(control.weight_sub - 176) <= 1 and not control.cal_fault
-    assert np.max(np.abs(converter.codes(inputs) - plain_codes(weights, 176 / 256, inputs_lsb))) <= 1
+    assert np.max(np.abs(converter.codes(inputs) - reference_codes(weights, 176 / 256, inputs_lsb))) <= 1
 
 
 def test_every_effect_off_stores_the_ideal_weights():
