@@ -22,6 +22,8 @@ The pfet's well on vcm has a cost: a top plate more than about 0.4 V above vcm f
 
 ## Left open
 
-The start difference is still up to about 1.5 mV after the offset frames' restore steps, and the model does not carry it. With the cells of commit 256a6f7, one of five mismatch samples at ss raised cal_fault: the trim search at -40 C left about 2 mV of offset there, and the sub-DAC frame's margin of about 1.5 sub units could not take it with the start error. After the refill device of the sample switch became a standard-vt pfet and the bias sense device was widened, none of the five samples raised cal_fault (`signoff sim signoff/newsar.toml converter --corner ss --samples 5`, 2026-12-24). Their trim codes were 24 to 44, the stored offsets -0.92 to +1.09 LSB and the DC errors 0.31 to 0.93 LSB. We have not measured how much of the sub-DAC frame's margin is left, so this run is not in CI and the margin stays a known weak point. A gate that settles fully in one cycle would need a boosted drive like the input gate's.
+The start difference is still up to about 1.5 mV after the offset frames' restore steps, and the model does not carry it. At ss one of five mismatch samples still raises cal_fault (listed in signoff/pending): the trim search at -40 C leaves about 2 mV of offset there, and the sub-DAC frame's margin of about 1.5 sub units cannot take it with the start error. A gate that settles fully in one cycle would need a boosted drive like the input gate's.
+
+With the standard-vt refill device in the sample switch, which was tried and held back (see the note on boost charge leakage), none of the five samples raised cal_fault (`signoff sim signoff/newsar.toml converter --corner ss --samples 5`, 2026-12-24). That device changes the order of the mismatch draws, so those were five other samples, and the run says nothing about the margin. Their trim codes were 24 to 44, the stored offsets -0.92 to +1.09 LSB and the DC errors 0.31 to 0.93 LSB.
 
 In the same run the model's codes, noise off, differed from the transistor codes by 2 LSB at samples 3 and 5 (at most 1 LSB at the nominal ss run). The model's weight simulation draws the mismatch of its own netlist, so at a mismatch sample the two do not see the same devices. The model_agreement row is judged at the three nominal corners.

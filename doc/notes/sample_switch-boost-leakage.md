@@ -2,21 +2,21 @@
 
 ## Failure
 
-At the ff_hot_low crossing (ff, 1.62 V, 85 C) the sample switch bench gave a sampling HD3 of -60.2 dBFS against -63 dBFS, with the on-resistance of the boosted gate rising to 2.1 kohm over the input range. The ff sign-off corner (1.98 V, 85 C) gave -71.0 dBFS.
+At the ff_hot_low crossing (ff, 1.62 V, 85 C) the sample switch bench gives a sampling HD3 of -60.2 dBFS against -63 dBFS, with the on-resistance of the boosted gate rising to 2.1 kohm over the input range. The ff sign-off corner (1.98 V, 85 C) gives -71.0 dBFS. The row is judged at ss, where it is met.
 
 ## Cause
 
-The bench tracks the tone and the on-resistance ramps for about 750 ns without a hold. Over that time the gate-source voltage of the boosted device fell from 1.26 V to 0.79 V. The refill device was a pfet_01v8_lvt at zero gate-source voltage with the boost node up to 0.5 V above vdda on its source, and at 85 C its leakage drained the boost capacitor into vdda.
+The bench tracks the tone and the on-resistance ramps for about 750 ns without a hold. Over that time the gate-source voltage of the boosted device falls from 1.26 V to 0.79 V. The refill device is a pfet_01v8_lvt at zero gate-source voltage with the boost node up to 0.5 V above vdda on its source, and at 85 C its leakage drains the boost capacitor into vdda. In the converter the input is tracked for two cycles (19 ns) and the capacitor is refilled at every hold, so the converter loses far less drive than the bench shows.
 
-## Fix
+## Attempts
 
-The refill device is a standard-vt pfet_01v8 of 2 um by 0.15 um. Its leakage is small enough that the gate drive holds over the whole tracked tone, and it still refills the capacitor in one hold cycle at ss. Runs of 2026-12-24 (`signoff sim signoff/newsar.toml sample_switch --corner C` and the crossings of `benches/crossings.toml`):
+Each was run on 2026-12-24 with the sample switch bench at the crossing (`signoff sim benches/crossings.toml sample_switch --corner ff_hot_low`) and at the sign-off corners.
 
-| Corner | HD3 before | HD3 after | Oxide ratio after |
+| Change | HD3 at ff_hot_low | HD3 at ff | Largest oxide ratio |
 |---|---|---|---|
-| tt | -78.0 dBFS | -78.0 dBFS | 1.040 |
-| ss (-40 C, 85 C) | -72.4, -72.0 dBFS | -72.3, -72.0 dBFS | 1.073 |
-| ff | -71.0 dBFS | -83.2 dBFS | 1.044 |
-| ff_hot_low | -60.2 dBFS | -78.8 dBFS | 1.045 |
+| none | -60.2 dBFS | -71.0 dBFS | 1.068 (ss) |
+| boost capacitor 11 x 11 um | -64.8 dBFS | not run | 1.098 (ss, 85 C) |
+| refill device pfet_01v8, 1 um by 0.15 um | -79.9 dBFS | -83.5 dBFS | 1.084 (ss, 85 C) |
+| refill device pfet_01v8, 2 um by 0.15 um | -78.8 dBFS | -83.2 dBFS | 1.073 (ss, 85 C) |
 
-The hold error at ss stayed at 0.31 mV (-40 C) and 0.67 mV (85 C). A 1 um device of the same kind gave nearly the same HD3 but raised the oxide ratio at ss to 1.084.
+The last change was taken into the design and run in CI on a clean clone of commit a779bf4 (2026-12-24). The sampling rows held, but the model's DNL after calibration reached 0.720 LSB at ff sample 2 against 0.7. A device of another kind changes the order in which ngspice draws the mismatch of every later instance, so each mismatch sample of the model saw new capacitors and a new comparator, and this new draw showed how thin the DNL margin is (see the note on the thin margin of the model DNL). The refill device went back to the lvt pfet, and the crossing stays listed in signoff/pending until the DNL margin has been widened.

@@ -19,9 +19,9 @@ Three remedies were tried on 2026-12-24 on scratch copies of the cell with the l
 | 8 x 8 um MIM from the capacitor bottom to ground | 1.062 | 1.046 | -71.6 dBFS |
 | kick capacitor 1.2 x 1.2 um instead of 2 x 2 um | 1.058 | 1.063 | -71.0 dBFS |
 
-None was kept. The waveforms of the 85 C run show why. When on rises, the start pair joins the control node, which holds the kick capacitor's charge at about vdda, to the capacitor bottom before xin conducts. The bottom rises by 0.14 V, the boost node follows it to 0.12 V above vdda, and the upper node is still at ground, so the refill device and the top pfet see 2.09 V. A capacitor on the bottom divides that step but slows the bottom's own edges, which moves the excess to the cold edge. At the hold edge the channel charge of the gate pull-down pushes the gate and the off node 0.1 V below ground against vdda gates, and none of the three changes touches that.
+None was kept. The waveforms of the 85 C run with the 3 x 3 um capacitor show why. When on rises, the start pair joins the control node, which holds the kick capacitor's charge at about vdda, to the capacitor bottom before xin conducts. The bottom rises by 0.14 V, the boost node follows it to 0.12 V above vdda, and the upper node is still at ground, so the refill device and the top pfet see 2.09 V. Even with the capacitor the bottom still rose by 0.14 V there, and the larger one raised the figure at -40 C. At the hold edge the channel charge of the gate pull-down pushes the gate and the off node 0.1 V below ground against vdda gates, and none of the three changes touches that.
 
-The refill device is now a standard-vt pfet (see the note on boost charge leakage). With it the sign-off corners give 1.040 at tt, 1.068 and 1.073 at ss (-40 C and 85 C) and 1.044 at ff. The row's worst figure was 1.068 with the lvt device, the best recorded, and is 1.073 now. We took the 0.5 % for the 12 dB of HD3 that the change gains at ff.
+The CI run of 2026-12-24 on commit 256a6f7 gave 1.051 at tt, 1.068 at ss and 1.060 at ff, so the best figure stands at 1.068. A standard-vt refill device, tried for the boost charge leakage, would have given 1.073 (see that note).
 
 ## Status
 

@@ -1,0 +1,38 @@
+# Thin margin of the model DNL
+
+## Failure
+
+In the CI run of 2026-12-24 on a clean clone of commit a779bf4 the model's DNL after calibration was 0.720 LSB at ff sample 2 against 0.7, and 0.44 to 0.65 LSB in the other eleven samples. That commit had a standard-vt refill device in the sample switch, which changes the order of ngspice's mismatch draws, so every model sample saw other capacitors and another comparator than in the runs before. The run of commit 256a6f7 gave at most 0.605 LSB.
+
+The refill device went back to the lvt pfet, and the CI run of commit df33371 (2026-12-24, clean clone) gave 0.821 LSB at ss sample 2 and 0.40 to 0.60 LSB in the other eleven. Against commit 256a6f7 only the bias sense device had changed. The capacitor steps of that sample moved by at most 0.04 %, yet the stored sub unit came out at 0.680 LSB instead of 0.668 LSB, against about 0.661 LSB in the array. A decision near the noise floor of a sub-DAC frame went the other way, and the divider's count moved by about 2 in 125.
+
+## Cause
+
+Two parts add up at one code.
+
+- The grid of the code sums. The last decision of a conversion is worth half a sub unit, about 0.33 LSB, and the calibrated main weights do not fall on that grid, so even exactly stored weights leave code widths up to about 0.46 LSB from one LSB. The model prints this as dnl_ideal_lsb, and over the twelve samples of the run it was 0.33 to 0.47 LSB, jumping between the two ends for sub units that differ by 0.1 %.
+- The error of the stored weights, mostly from comparator noise in the measurement frames (0.15 mV at ss and 0.23 to 0.26 mV at ff in the quiet setting). The sub-DAC frames count eighth sub units, about 0.08 LSB or 0.16 mV, so their last decisions sit at the noise floor, and one count of the divider's 125 moves the stored sub unit by 0.8 % and the sub-DAC's full scale by 0.04 LSB. Each weight is measured against the stored weights below it, so the errors grow towards C1. At ff sample 2 the worst code was 274, a C2 transition. With comparator noise switched off the same sample gave 0.477 LSB (`python3 -m newsar.model --without comparator_noise` in a copy of the sample's folder).
+
+A scratch study took the block results of ff samples 1 and 2 of that run and calibrated each with six seeds of the noise generator, the comparator noise of the measurement frames scaled:
+
+| Noise in the measurement frames | Worst DNL of 12 calibrations | Calibrations above 0.7 LSB |
+|---|---|---|
+| as estimated | 0.742 LSB | 1 |
+| 0.7 times | 0.742 LSB | 1 |
+| 0.5 times | 0.529 LSB | 0 |
+
+So the row is met or missed by the draw of the calibration noise, and CI, with its fixed seeds, sees one draw per sample.
+
+## Attempts
+
+Both were run on 2026-12-24 in scratch copies, with the comparator and noise benches (`signoff sim signoff/newsar.toml comparator --corner ss`, `comparator_noise --corner ss` and `--corner ff`).
+
+| Quiet capacitors | Noise in measurement frames, ss and ff | Comparator at ss, -40 C | Kept |
+|---|---|---|---|
+| 8 x 8 um, as built | 0.147 and 0.25 mV | 2.83 ns | |
+| 16 x 16 um | 0.107 and 0.174 mV | 4 wrong or late decisions | no |
+| 11 x 11 um | 0.125 and 0.213 mV | 3.27 ns | no, 0.85 of the noise, where the study above still saw 0.742 LSB at 0.7 |
+
+## Status
+
+Unmet, with 0.821 LSB in the CI run of commit df33371 and 0.605 LSB as the best CI figure (commit 256a6f7), and listed in signoff/pending under newsar:spec:model_dnl. A third attempt is not made yet. Halving the noise of the measurement frames would give about 0.17 LSB of margin, and the quiet capacitance cannot do it alone without slowing the comparator past its 4 ns at ss. The next step is in the controller: a repeated last decision in each sub-DAC and measurement frame, whose cycles must fit the six left under the 160-cycle limit (the first code now comes at 154), or a sub-DAC frame that counts sixteenth sub units.
