@@ -13,3 +13,5 @@ With the high resistor corner the reference runs at a low nbias (0.61 V). The se
 The sense device is 6 um by 1 um. The kick node is now pulled low at every crossing, and the start-up bench gives 1.00 at the three sign-off corners and at all five crossings after both the 1 us and the 100 us ramp (`signoff sim signoff/newsar.toml startup` and `signoff sim benches/crossings.toml startup --corner CROSSING`, 2026-12-24). The settled tail current at tt, ss and ff is unchanged to five digits.
 
 Two earlier changes were tried at the same crossing and rejected. A wider kick device (1 um) held the current 10 % high after both ramps, and a weaker sense device left the kick on at four times the current.
+
+The converter's analog and reference power at tt fell from 0.136 mW in the CI run of commit 256a6f7 to 0.123 mW in the CI run of commit 29d6a72. The sense device is the only analog change between those commits, so we take it that the kick device was partly on at tt as well, in the bias branch rather than in the preamp tail.
