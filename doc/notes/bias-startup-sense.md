@@ -14,4 +14,4 @@ The sense device is 6 um by 1 um. The kick node is now pulled low at every cross
 
 Two earlier changes were tried at the same crossing and rejected. A wider kick device (1 um) held the current 10 % high after both ramps, and a weaker sense device left the kick on at four times the current.
 
-The converter's analog and reference power at tt fell from 0.136 mW in the CI run of commit 256a6f7 to 0.123 mW in the CI run of commit 29d6a72. The sense device is the only analog change between those commits, so we take it that the kick device was partly on at tt as well, in the bias branch rather than in the preamp tail.
+The converter's analog and reference power at tt fell from 0.136 mW in the CI run of commit 256a6f7 to 0.123 mW in the CI run of commit 29d6a72. The sense device is the only analog change between those commits. The start-up bench's settled tail current at tt did not change, and which branch carried the difference has not been traced.
