@@ -132,8 +132,8 @@ from the runs of 2026-12-24 that each row names.
      - serious
      - Sub-DAC near 1.0 Cu through the bridge (S1 near 0.67 LSB); a quiet
        setting of the preamp in calibration frames, two capacitors switched
-       onto its outputs while cal_en is high, which cuts the noise by a
-       third at no current.
+       onto its outputs in the trim search and the measurement frames,
+       which cuts the noise by a third at no current.
      - Model rows model_dnl and model_missing_codes, and comparator_noise,
        which prints the calibration setting's noise (run in CI). ``signoff
        run signoff/newsar.toml`` in the CI run of 2026-12-24, four samples

@@ -70,8 +70,9 @@ PORTS = {
 
 # CALIBRATION FRAMES OF sar_controller
 FRAMES = {
-    "TRIM": ("offset trim", "comparator trim search on vcm, six bits"),
-    "OFFSET_A": ("offset A", "a conversion of vcm, the first offset measurement"),
+    "TRIM": ("offset trim", "comparator trim search on vcm, six bits, with the preamp quiet as in the "
+                            "measurement frames"),
+    "OFFSET_A": ("offset A", "a conversion of vcm in the conversion setting, the first offset measurement"),
     "OFFSET_B": ("offset B", "the second offset measurement"),
     "SUB_P": ("sub-DAC P", "C7 lowered on P, then resolved by the sub-DAC"),
     "SUB_N": ("sub-DAC N", "the same on N, after which the divider forms the sub unit"),

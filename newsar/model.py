@@ -276,9 +276,9 @@ class Controller:
         self.code_bias = bias
 
     def calibrate(self, analog):
-        # The trim search and the offset frames run with the preamp in its
-        # conversion setting, the measurement frames in its quiet setting.
-        self.trim_frame(analog)
+        # The trim search and the measurement frames run with the preamp in
+        # its quiet setting, the offset frames in its conversion setting.
+        self.trim_frame(analog.calibrating())
         offset_a = self.offset_frame(analog)
         offset_b = self.offset_frame(analog)
         analog = analog.calibrating()

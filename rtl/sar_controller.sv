@@ -282,7 +282,7 @@ module sar_controller (
       sample         <= 1'b0;
       sample_cal     <= 1'b1;
       cal_en         <= 1'b1;
-      quiet          <= 1'b0;
+      quiet          <= 1'b1;           // the trim search runs quiet
       latch_en       <= 1'b0;
       lower_p        <= '0;
       lower_n        <= '0;
@@ -376,10 +376,9 @@ module sar_controller (
           cal_en     <= 1'b0;
         end
         // The preamp's quiet setting slows its outputs, which changes how much
-        // of the latch's offset reaches a decision. It covers only the
-        // measurement frames, whose P and N results cancel a constant
-        // offset; the trim search and the offset frames see the conversion
-        // setting.
+        // of the latch's offset reaches a decision. The trim search runs
+        // quiet, so that the measurement frames start near zero offset; the
+        // offset frames measure what is left in the conversion setting.
         quiet <= next_phase >= SUB_P && next_phase <= C1_N;
         if (to_p) eighth_first <= eighth_next;
         case (phase)

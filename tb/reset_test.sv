@@ -53,7 +53,7 @@ module reset_test;
 
     // reset values
     if ({sample, sample_cal, cal_en, latch_en, quiet, lower_p, lower_n, trim, code, valid,
-         cal_done, cal_fault} !== {5'b01100, 28'd0, 6'd32, 10'd0, 3'd0}) begin
+         cal_done, cal_fault} !== {5'b01101, 28'd0, 6'd32, 10'd0, 3'd0}) begin
       $display("outputs in reset differ from their reset values");
       reset_errors++;
     end

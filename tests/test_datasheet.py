@@ -112,18 +112,6 @@ def test_table_that_disagrees_with_its_values_fails(tmp_path):
                                 datasheet.read_values(CASES / "datasheet_values.csv"), SPECS, BENCHES, [], set())
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "| Row | Limit | Worst |\n|---|---|---|\n| a | b | c |\n",
-    (CASES / "datasheet_table.md").read_text().replace("| 154 |  | tt |", "| 154 | tt |"),
-    (CASES / "datasheet_table.md").read_text().replace("|---|---|", "| x | x |", 1),
-])
-def test_garbled_table_fails(tmp_path, text):
-    (tmp_path / "table.md").write_text(text)
-    with pytest.raises(DatasheetError):
-        datasheet.read_table(tmp_path / "table.md")
-
-
 def test_value_that_is_not_a_number_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npower,tt,nan,mW,schematic\n")
     with pytest.raises(DatasheetError, match="not finite"):
@@ -183,16 +171,22 @@ def test_linearity_record_is_read(tmp_path):
     assert math.isnan(record[0, 1]) and record[5, 3] == pytest.approx(0.1)
 
 
-@pytest.mark.parametrize("text", [
-    linearity_text(codes=1000),
-    linearity_text(header="code,dnl,inl"),
-    linearity_text().replace("# model linearity\n", ""),
-    linearity_text().replace("5,0.1", "5,0.x"),
-])
-def test_garbled_linearity_record_fails(tmp_path, text):
-    (tmp_path / "model_linearity.csv").write_text(text)
+def garbled_records():
+    """Record texts that the datasheet must refuse, each with the file name and the reader."""
+    table = (CASES / "datasheet_table.md").read_text()
+    tables = ["", "| Row | Limit | Worst |\n|---|---|---|\n| a | b | c |\n",
+              table.replace("| 154 |  | tt |", "| 154 | tt |"), table.replace("|---|---|", "| x | x |", 1)]
+    linearities = [linearity_text(codes=1000), linearity_text(header="code,dnl,inl"),
+                   linearity_text().replace("# model linearity\n", ""), linearity_text().replace("5,0.1", "5,0.x")]
+    return ([("table.md", datasheet.read_table, text) for text in tables]
+            + [("model_linearity.csv", datasheet.read_linearity, text) for text in linearities])
+
+
+@pytest.mark.parametrize("name, reader, text", garbled_records())
+def test_garbled_record_fails(tmp_path, name, reader, text):
+    (tmp_path / name).write_text(text)
     with pytest.raises(DatasheetError):
-        datasheet.read_linearity(tmp_path / "model_linearity.csv")
+        reader(tmp_path / name)
 
 
 def test_spectrum_without_its_comment_line_fails(tmp_path):

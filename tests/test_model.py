@@ -217,20 +217,23 @@ def test_noise_off_gives_exactly_the_codes_of_a_plain_sar():
 # CALIBRATION NOISE
 
 def test_measurement_frames_take_their_own_noise():
-    # The trim search and the offset frames run in the conversion setting, so
-    # the conversion noise moves the trim but not the main weights, which come
-    # from measurement frames alone. The sub unit follows the trim a little.
-    weights = ("weight_c1_lsb", "weight_c2_lsb", "weight_c3_lsb")
+    # The trim search and the measurement frames run in the quiet setting and
+    # the offset frames in the conversion setting, so the conversion noise
+    # moves the stored offset but neither the trim nor the weights, and the
+    # calibration noise moves both.
+    weights = ("weight_c1_lsb", "weight_c2_lsb", "weight_c3_lsb", "weight_sub_lsb", "trim")
     quiet = model.Converter(model.nominal_front_end()).registers()
     still = [model.Converter(model.nominal_front_end(noise_v=1e-3, noise_cal_v=0.0,
                                                     rng=np.random.default_rng(seed))).registers()
              for seed in range(6)]
     for registers in still:
         assert [registers[name] for name in weights] == [quiet[name] for name in weights]
-    assert len({registers["trim"] for registers in still}) > 1
+    assert len({registers["code_bias_lsb"] for registers in still}) > 1
 
-    stored = [model.Converter(model.nominal_front_end(noise_cal_v=1e-3, rng=np.random.default_rng(seed)))
-              .registers()["weight_c1_lsb"] for seed in range(6)]
+    moved = [model.Converter(model.nominal_front_end(noise_cal_v=1e-3, rng=np.random.default_rng(seed)))
+             .registers() for seed in range(6)]
+    assert len({registers["trim"] for registers in moved}) > 1
+    stored = [registers["weight_c1_lsb"] for registers in moved]
     assert np.std(stored) > 0.05
 
 

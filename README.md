@@ -61,13 +61,12 @@ The planted faults (`tests/faults/`) are all caught in that run: a removed start
 
 ## Open rows
 
-Each row of `signoff/pending` is printed by CI. None has yet been shown out of reach, so each still blocks a release.
+Each row of `signoff/pending` is printed by CI. Each carries three recorded attempts, its best figure and the analysis of why this design does not reach it; they stand as unmet.
 
-- **Model DNL after calibration** (`newsar:spec:model_dnl`), 0.821 LSB at ss sample 2 against 0.7, and 0.605 LSB at most in the CI run of commit 256a6f7. The code sums of this controller leave 0.33 to 0.47 LSB on exactly stored weights, and comparator noise in the measurement frames moves the stored weights and the sub unit by a count or two of the divider, so the row is met or missed by the draw of the noise. Quiet capacitors of 16 um cut that noise to 0.73 times but slow the comparator past 4 ns at ss, and 11 um gives only 0.85 times. The third attempt, a repeated last decision in the controller's frames, is not made yet. See the note on the thin margin of the model DNL.
+- **Model DNL after calibration** (`newsar:spec:model_dnl`), 0.821 LSB at ss sample 2 against 0.7. The code sums of this controller leave 0.33 to 0.47 LSB on exactly stored weights, and the sub unit, from two sub-DAC frames, carries about 1 % rms at ss and 1.8 % at ff from the frames' grid, kT/C and comparator noise, so the row is met or missed by the draw of the noise. Quiet capacitors of 16 um cut the noise to 0.73 times but slow the comparator past 4 ns at ss, 11 um gives only 0.85 times, and a repeated final decision in the measurement frames (tried in the model's copy of the controller) leaves the sub unit's error as it was. Averaging more frames needs about 44 cycles that the 160-cycle start-up does not have. See the note on the thin margin of the model DNL.
 - **Oxide voltage of the input gates** (`newsar:spec:sampling_oxide`), 1.068 of vdda at ss for tens of picoseconds at the phase edges. Three attempts (3 and 8 um capacitors from the boost capacitor's bottom to ground, a smaller kick capacitor) gave 1.054, 1.062 and 1.063 at ff against 1.060 there. The excess comes from the bootstrap's own sequence at the track and hold edges, and clearing it needs a new start path or clamp in the boosted gate. See the note on oxide voltage above vdda.
 - **Preamp gain** (`newsar:spec:preamp_gain`), 4.48 at ff and 85 C against 6. Three attempts on the bleed devices reached 5.33, 5.81 (with eight times the output load) and 5.55. What is left is the output conductance of the pair at its fixed length of 0.35 um, and the next step is a cascode with a bias that follows the input common mode. The comparator and converter rows are met with the gain as it is. See the note on preamp gain.
-- **Sampling HD3 at the ff, 85 C, 1.62 V crossing** (`crossing_sampling_hd3`), -60.2 dBFS against -63, from leakage of the refill device over the bench's 750 ns of tracking. A standard-vt refill device gives -78.8 dBFS but changes the mismatch draws of every later instance, and with it the model DNL reached 0.720 LSB at ff, so it is held back until the DNL margin is mended. See the note on boost charge leakage.
-- **Calibration at ss with mismatch** (`calibration_slow_mismatch`): one of five samples raises cal_fault while its DC error stays at 0.66 LSB. No attempt is recorded yet. See the note on calibration gate settling.
+- **Sampling HD3 at the ff, 85 C, 1.62 V crossing** (`crossing_sampling_hd3`), -60.2 dBFS against -63, from leakage of the refill device over the bench's 750 ns of tracking; the converter tracks for 19 ns and refills at every hold. A standard-vt refill device gives -78.8 dBFS but raises the oxide ratio at ss to 1.073, above the 1.068 of the open oxide row, so it is not kept. See the note on boost charge leakage.
 
 ## Setting up
 

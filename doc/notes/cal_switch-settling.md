@@ -22,7 +22,13 @@ The pfet's well on vcm has a cost: a top plate more than about 0.4 V above vcm f
 
 ## Left open
 
-The start difference is still up to about 1.5 mV after the offset frames' restore steps, and the model does not carry it. At ss one of five mismatch samples still raises cal_fault (listed in signoff/pending): the trim search at -40 C leaves about 2 mV of offset there, and the sub-DAC frame's margin of about 1.5 sub units cannot take it with the start error. A gate that settles fully in one cycle would need a boosted drive like the input gate's.
+The start difference is still up to about 1.5 mV after the offset frames' restore steps, and the model does not carry it. At ss one of five mismatch samples still raised cal_fault: the trim search at -40 C left about 2 mV of offset there, and the sub-DAC frame's margin of about 1.5 sub units could not take it with the start error. A gate that settles fully in one cycle would need a boosted drive like the input gate's.
+
+## Trim search in the quiet setting
+
+The 2 mV was not the trim's step (0.9 mV) but the difference between the preamp's two settings: the trim search ran in the conversion setting, and the measurement frames run quiet, where more of the latch's offset reaches a decision (note on comparator noise in calibration frames). The trim search now runs quiet too, so the measurement frames start from the offset that the trim left in their own setting. The offset frames stay in the conversion setting and measure what is left for conversions, which the controller subtracts from every code. The controller's quiet output is high from reset to the end of the trim frame and through the eight measurement frames; no cycle is added.
+
+With that change, `signoff sim -j 6 signoff/newsar.toml converter --corner ss --samples 5` (2026-12-24, scratch copy of commit e2c105b with the change) raised no cal_fault at the nominal run or at any of the five samples, with DC errors of 0.31 to 0.79 LSB, against 0.66 LSB and cal_fault at sample 4 before. At tt the same bench with five samples gave 0.27 LSB nominal and 0.58 to 1.21 LSB over the samples and no cal_fault, with the same end codes (9 and 1015) and DC error as in the CI run of commit 29d6a72.
 
 With the standard-vt refill device in the sample switch, which was tried and held back (see the note on boost charge leakage), none of the five samples raised cal_fault (`signoff sim signoff/newsar.toml converter --corner ss --samples 5`, 2026-12-24). That device changes the order of the mismatch draws, so those were five other samples, and the run says nothing about the margin. Their trim codes were 24 to 44, the stored offsets -0.92 to +1.09 LSB and the DC errors 0.31 to 0.93 LSB.
 

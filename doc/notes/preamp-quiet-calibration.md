@@ -29,3 +29,7 @@ The first version drove quiet from cal_en, so the trim search and the offset fra
 ## Result
 
 `signoff sim -j 2 signoff/newsar.toml model --samples 4` on 2026-12-24 with the 8 um capacitor in measurement frames: calibrated DNL of 0.408 to 0.507 LSB at tt, 0.448 to 0.485 LSB at ss and 0.435 to 0.605 LSB at ff, no missing codes, SNDR of 58.5 to 59.5 dB.
+
+## Later
+
+The trim search was moved into the quiet setting too, with the offset frames left in the conversion setting, to mend a cal_fault at ss with mismatch (note on calibration gate settling). A trim found quiet only shifts the analog offset, and the offset frames still measure, in the conversion setting, what conversions see.

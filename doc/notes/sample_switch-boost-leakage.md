@@ -19,4 +19,8 @@ Each was run on 2026-12-24 with the sample switch bench at the crossing (`signof
 | refill device pfet_01v8, 1 um by 0.15 um | -79.9 dBFS | -83.5 dBFS | 1.084 (ss, 85 C) |
 | refill device pfet_01v8, 2 um by 0.15 um | -78.8 dBFS | -83.2 dBFS | 1.073 (ss, 85 C) |
 
-The last change was taken into the design and run in CI on a clean clone of commit a779bf4 (2026-12-24). The sampling rows held, but the model's DNL after calibration reached 0.720 LSB at ff sample 2 against 0.7. A device of another kind changes the order in which ngspice draws the mismatch of every later instance, so each mismatch sample of the model saw new capacitors and a new comparator, and this new draw showed how thin the DNL margin is (see the note on the thin margin of the model DNL). The refill device went back to the lvt pfet, and the crossing stays listed in signoff/pending until the DNL margin has been widened.
+The last change was taken into the design and run in CI on a clean clone of commit a779bf4 (2026-12-24). The sampling rows held, but the model's DNL after calibration reached 0.720 LSB at ff sample 2 against 0.7. A device of another kind changes the order in which ngspice draws the mismatch of every later instance, so each mismatch sample of the model saw new capacitors and a new comparator, and this new draw showed how thin the DNL margin is (see the note on the thin margin of the model DNL). The refill device went back to the lvt pfet.
+
+## Status
+
+Unmet at the crossing, listed in signoff/pending with its three attempts and a best figure of -78.8 dBFS. The model DNL has since been shown out of reach of this design for reasons of its own (note on the thin margin of the model DNL), so the mismatch draws no longer hold the standard-vt device back; the oxide row does. Each attempt that cures the leakage raises the largest oxide ratio at ss above the 1.068 of the design as built (1.073 and 1.084), and that row is already missed and binding. The bench's 750 ns of tracking is the case that shows the leak: the converter tracks for two cycles and refills the capacitor at every hold, and its sampling HD3 is judged at ss, where it is met.
