@@ -17,7 +17,7 @@ newsar is a 10-bit, 8 MS/s fully differential SAR ADC on SKY130 for the I or Q b
  vref --R+L--> ref_decap (cap_mim_m3_1) --> drivers, sub-node reset, vcm_gen
 ```
 
-Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The CI run of 2026-12-24 on a clean clone of commit 29d6a72 ended `SIGNOFF PASS` for the drawn array (`signoff/dac_array.toml`) and `SIGNOFF OPEN` for the converter (`signoff/newsar.toml`): 22 of its 25 rows are met, and the model DNL, the oxide voltage of the input gates and the preamp gain are not. Those three stand in `signoff/pending` with their attempts and analysis, set out under Open rows below, so the converter is not signed off and no release is cut.
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The CI run of 2026-12-24 on a clean clone of commit 7b91e62 ended `SIGNOFF PASS` for the drawn array (`signoff/dac_array.toml`) and `SIGNOFF OPEN` for the converter (`signoff/newsar.toml`): 22 of its 25 rows are met, and the model DNL, the oxide voltage of the input gates and the preamp gain are not. Those three stand in `signoff/pending`, each with three recorded attempts, its best figure and the analysis of why this design does not reach it, set out under Open rows below. The converter is not signed off.
 
 ## Results
 
@@ -27,11 +27,11 @@ Every figure below comes from that CI run (`make test` through `.ci/run`, 8 core
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| DC error after calibration, 4 inputs | 2 LSB | 0.27 (tt), 0.31 (ss), 0.57 (ff) LSB | tt, ss, ff | transistors, extracted arrays | met |
-| DC error, five mismatch samples | 2 LSB | 0.27 to 1.21 LSB | tt | transistors, extracted arrays | met |
+| DC error after calibration, 4 inputs | 2 LSB | 0.27 (tt), 0.31 (ss), 0.72 (ff) LSB | tt, ss, ff | transistors, extracted arrays | met |
+| DC error, five mismatch samples | 2 LSB | 0.58 to 1.21 LSB | tt | transistors, extracted arrays | met |
 | DC error at 10 MS/s (stretch) | 2 LSB | 0.27 LSB | tt | transistors, extracted arrays | met |
-| Gain error (reported) | none | +3.4 % (tt), +2.8 % (ss), +3.9 % (ff) | tt, ss, ff | transistors, extracted arrays | reported |
-| Codes of -0.95 V and +0.95 V | 1 and 1022 | 9 and 1015 (tt), 12 and 1012 (ss), 7 and 1018 (ff) | tt, ss, ff | transistors, extracted arrays | met |
+| Gain error (reported) | none | +3.4 % (tt), +2.8 % (ss), +4.0 % (ff) | tt, ss, ff | transistors, extracted arrays | reported |
+| Codes of -0.95 V and +0.95 V | 1 and 1022 | 9 and 1015 (tt), 12 and 1012 (ss), 6 and 1018 (ff) | tt, ss, ff | transistors, extracted arrays | met |
 | Analog and reference power at 8 MS/s | 1.2 mW | 0.123 mW | tt | transistors, extracted arrays | met |
 | Comparator common mode, last decision | 0.4 V | 0.414 (tt), 0.412 (ss), 0.417 (ff) V | tt, ss, ff | transistors, extracted arrays | met |
 | Sub node minimum | 0.05 V | 0.22 (tt), 0.40 (ss), 0.34 (ff) V | tt, ss, ff | transistors, extracted arrays | met |
@@ -53,9 +53,9 @@ Every figure below comes from that CI run (`make test` through `.ci/run`, 8 core
 | Logic bench: first corrected code | 160 cycles | 154 | | RTL | met |
 | Logic bench failures | 0 | 0 of 14 cases | | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL, Icarus | met |
-| Controller setup and hold slack, 5 % derate | 0 ns | setup 0.525, hold 0.176 ns | slow, fast | routed on sky130hd | met |
+| Controller setup and hold slack, 5 % derate | 0 ns | setup 0.684, hold 0.161 ns | slow, fast | routed on sky130hd | met |
 | Controller routing violations | 0 | 0 | | routed on sky130hd | met |
-| Controller area and power (reported) | none | 30717 um², 6.66 mW at 104 MHz, a vectorless estimate | tt | routed on sky130hd | reported |
+| Controller area and power (reported) | none | 30588 um², 6.45 mW at 104 MHz, a vectorless estimate | tt | routed on sky130hd | reported |
 
 The planted faults (`tests/faults/`) are all caught in that run: a removed start-up device of the bias, a narrow input gate that moves the model's SNDR below 55 dB, a mistyped bridge plate in the drawn array and a swapped trim sign in the controller. The design failures met so far are described in `doc/notes/`, and the block benches at the corner crossings beyond the sign-off corners are in `doc/notes/corner-crossings.md`.
 
@@ -76,7 +76,7 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 make test
 ```
 
-`make test` is what CI runs: the pytest cases of the measurement code, the spectrum code, the model and the datasheet generator, the pending list, `signoff run` on every configuration in `signoff/`, and the datasheet of that run written under `build/datasheet`. On a clean clone of commit 29d6a72 it took 24 min 25 s on 8 cores on 2026-12-24 and ended with `SIGNOFF OPEN`, every failing item being on the pending list.
+`make test` is what CI runs: the pytest cases of the measurement code, the spectrum code, the model and the datasheet generator, the pending list, `signoff run` on every configuration in `signoff/`, and the datasheet of that run written under `build/datasheet`. On a clean clone of commit 7b91e62 it took 27 min 14 s on 8 cores on 2026-12-24 and ended with `SIGNOFF OPEN`, every failing item being on the pending list.
 
 ## Commands
 
