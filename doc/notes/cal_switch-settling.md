@@ -30,6 +30,8 @@ The 2 mV was not the trim's step (0.9 mV) but the difference between the preamp'
 
 With that change, `signoff sim -j 6 signoff/newsar.toml converter --corner ss --samples 5` (2026-12-24, scratch copy of commit e2c105b with the change) raised no cal_fault at the nominal run or at any of the five samples, with DC errors of 0.31 to 0.79 LSB, against 0.66 LSB and cal_fault at sample 4 before. At tt the same bench with five samples gave 0.27 LSB nominal and 0.58 to 1.21 LSB over the samples and no cal_fault, with the same end codes (9 and 1015) and DC error as in the CI run of commit 29d6a72.
 
+`make corners` on a clean clone of commit 7b91e62 (2026-12-24), which runs the converter at tt, ss and ff with five mismatch samples at each, raised no cal_fault at any run. The DC errors of the samples were 0.58 to 1.21 LSB at tt, 0.31 to 0.79 LSB at ss and 0.22 to 0.83 LSB at ff. The model's codes with noise off differed from the transistor codes by 1 to 2 LSB on the tt samples, 1 to 3 LSB on the ss samples and 0 to 1 LSB on the ff samples. model_agreement is judged at the three nominal corners, where it was 1, 0 and 1 LSB in the CI run of that commit, because the model's weight simulation draws the mismatch of its own netlist (see below).
+
 With the standard-vt refill device in the sample switch, which was tried and held back (see the note on boost charge leakage), none of the five samples raised cal_fault (`signoff sim signoff/newsar.toml converter --corner ss --samples 5`, 2026-12-24). That device changes the order of the mismatch draws, so those were five other samples, and the run says nothing about the margin. Their trim codes were 24 to 44, the stored offsets -0.92 to +1.09 LSB and the DC errors 0.31 to 0.93 LSB.
 
 In the same run the model's codes, noise off, differed from the transistor codes by 2 LSB at samples 3 and 5 (at most 1 LSB at the nominal ss run). The model's weight simulation draws the mismatch of its own netlist, so at a mismatch sample the two do not see the same devices. The model_agreement row is judged at the three nominal corners.
