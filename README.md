@@ -83,8 +83,8 @@ make test
 | Command | What it does |
 |---|---|
 | `make typ` | whole converter on transistors at the typical corner: calibrate, then convert the DC set |
-| `make corners` | the same at tt, ss and ff, and five fixed-seed mismatch samples at tt |
-| `make model CORNER=ss` | block simulations at one corner, then the model with its four mismatch samples: DNL before and after calibration, INL, missing codes, SNDR |
+| `make corners` | the same at tt, ss and ff, each with its five fixed-seed mismatch samples (about 28 minutes on 8 cores) |
+| `make model CORNER=ss` | block simulations at one corner, then the model with its four mismatch samples: DNL before and after calibration, INL, missing codes, SNDR; it exits non-zero while a row is missed, as model_dnl is at ss |
 | `make model CORNER=ss MODEL_WITHOUT="ktc comparator_noise"` | the same with some of the model's effects at their ideal values (see the note on model effects) |
 | `make array` | draws the capacitor array (`layout/dac_array.py`) and runs `signoff run signoff/dac_array.toml`: DRC, LVS, extraction and the extracted-array benches |
 | `make array-figure` | redraws `doc/dac_array.png` from the GDS |
