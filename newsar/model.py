@@ -278,10 +278,11 @@ class Controller:
     def calibrate(self, analog):
         # The trim search and the measurement frames run with the preamp in
         # its quiet setting, the offset frames in its conversion setting.
-        self.trim_frame(analog.calibrating())
+        quiet = analog.calibrating()
+        self.trim_frame(quiet)
         offset_a = self.offset_frame(analog)
         offset_b = self.offset_frame(analog)
-        analog = analog.calibrating()
+        analog = quiet
         sub_results = self.sub_frames(analog)
 
         # C3 P decides its sub-DAC while the divider still runs, so those

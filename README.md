@@ -63,7 +63,7 @@ The planted faults (`tests/faults/`) are all caught in that run: a removed start
 
 Each row of `signoff/pending` is printed by CI. Each carries three recorded attempts, its best figure and the analysis of why this design does not reach it; they stand as unmet.
 
-- **Model DNL after calibration** (`newsar:spec:model_dnl`), 0.821 LSB at ss sample 2 against 0.7. The code sums of this controller leave 0.33 to 0.47 LSB on exactly stored weights, and the sub unit, from two sub-DAC frames, carries about 1 % rms at ss and 1.8 % at ff from the frames' grid, kT/C and comparator noise, so the row is met or missed by the draw of the noise. Quiet capacitors of 16 um cut the noise to 0.73 times but slow the comparator past 4 ns at ss, 11 um gives only 0.85 times, and a repeated final decision in the measurement frames (tried in the model's copy of the controller) leaves the sub unit's error as it was. Averaging more frames needs about 44 cycles that the 160-cycle start-up does not have. See the note on the thin margin of the model DNL.
+- **Model DNL after calibration** (`newsar:spec:model_dnl`), 0.821 LSB at ss sample 2 against 0.7. The code sums of this controller leave 0.33 to 0.47 LSB on exactly stored weights, and the sub unit, from two sub-DAC frames, scatters with a standard deviation of about 1.1 % at ss and 1.8 % at ff from the frames' grid, kT/C and comparator noise, so the row is met or missed by the draw of the noise. Quiet capacitors of 16 um cut the noise to 0.73 times but slow the comparator past 4 ns at ss, 11 um gives only 0.85 times, and a repeated final decision in the measurement frames (tried in the model's copy of the controller) leaves the sub unit's error as it was. Averaging more frames needs about 44 cycles that the 160-cycle start-up does not have. See the note on the thin margin of the model DNL.
 - **Oxide voltage of the input gates** (`newsar:spec:sampling_oxide`), 1.068 of vdda at ss for tens of picoseconds at the phase edges. Three attempts (3 and 8 um capacitors from the boost capacitor's bottom to ground, a smaller kick capacitor) gave 1.054, 1.062 and 1.063 at ff against 1.060 there. The excess comes from the bootstrap's own sequence at the track and hold edges, and clearing it needs a new start path or clamp in the boosted gate. See the note on oxide voltage above vdda.
 - **Preamp gain** (`newsar:spec:preamp_gain`), 4.48 at ff and 85 C against 6. Three attempts on the bleed devices reached 5.33, 5.81 (with eight times the output load) and 5.55. What is left is the output conductance of the pair at its fixed length of 0.35 um, and the next step is a cascode with a bias that follows the input common mode. The comparator and converter rows are met with the gain as it is. See the note on preamp gain.
 - **Sampling HD3 at the ff, 85 C, 1.62 V crossing** (`crossing_sampling_hd3`), -60.2 dBFS against -63, from leakage of the refill device over the bench's 750 ns of tracking; the converter tracks for 19 ns and refills at every hold. A standard-vt refill device gives -78.8 dBFS but raises the oxide ratio at ss to 1.073, above the 1.068 of the open oxide row, so it is not kept. See the note on boost charge leakage.
@@ -82,8 +82,8 @@ make test
 
 | Command | What it does |
 |---|---|
-| `make typ` | whole converter on transistors at the typical corner: calibrate, then convert the DC set |
-| `make corners` | the same at tt, ss and ff, each with its five fixed-seed mismatch samples (about 28 minutes on 8 cores) |
+| `make typ` | whole converter on transistors at the typical corner: calibrate, then convert the DC set, nominal and five mismatch samples |
+| `make corners` | the same at tt, ss and ff, each with its five fixed-seed mismatch samples |
 | `make model CORNER=ss` | block simulations at one corner, then the model with its four mismatch samples: DNL before and after calibration, INL, missing codes, SNDR; it exits non-zero while a row is missed, as model_dnl is at ss |
 | `make model CORNER=ss MODEL_WITHOUT="ktc comparator_noise"` | the same with some of the model's effects at their ideal values (see the note on model effects) |
 | `make array` | draws the capacitor array (`layout/dac_array.py`) and runs `signoff run signoff/dac_array.toml`: DRC, LVS, extraction and the extracted-array benches |

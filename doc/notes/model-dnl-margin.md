@@ -35,15 +35,15 @@ Both were run on 2026-12-24 in scratch copies, with the comparator and noise ben
 
 The third attempt was in the controller: the final decision of each measurement frame taken twice on the same residual, each at half its weight, so that a sub-DAC frame counts sixteenth sub units and the last step of a main frame is a sixteenth too. It costs one cycle a frame. It was tried in a scratch copy of the model's frame-level controller before any RTL change, on the block results of ss sample 2 (a rerun of `signoff sim -j 4 signoff/newsar.toml model --corner ss --samples 4` on commit e2c105b, 2026-12-24, which gave 0.821 LSB again) and ff sample 1, with twenty seeds of the noise generator each:
 
-| Controller | Worst DNL of 20, ss sample 2 | Above 0.7 LSB | Worst DNL of 20, ff sample 1 | Above 0.7 LSB | Sub unit error, ss, rms of 200 seeds | Same, ff |
+| Controller | Worst DNL of 20, ss sample 2 | Above 0.7 LSB | Worst DNL of 20, ff sample 1 | Above 0.7 LSB | Sub unit error, ss, mean and standard deviation of 200 seeds | Same, ff |
 |---|---|---|---|---|---|---|
-| as built | 0.837 LSB | 2 | 0.780 LSB | 3 | 1.08 % | 1.78 % |
-| repeated decision in the sub-DAC frames | 0.767 LSB | 1 | 0.917 LSB | 7 | 1.05 % | 1.75 % |
-| repeated decision in all eight measurement frames | 0.763 LSB | 1 | 0.908 LSB | 7 | 1.05 % | 1.75 % |
+| as built | 0.837 LSB | 2 | 0.780 LSB | 3 | -0.65 %, 1.08 % | -0.72 %, 1.78 % |
+| repeated decision in the sub-DAC frames | 0.767 LSB | 1 | 0.917 LSB | 7 | -0.83 %, 1.05 % | -0.75 %, 1.75 % |
+| repeated decision in all eight measurement frames | 0.763 LSB | 1 | 0.908 LSB | 7 | -0.83 %, 1.05 % | -0.75 %, 1.75 % |
 
-The repeated decision does not make the stored sub unit better, so it was not carried into the RTL. The same study split the error of the sub unit at ss sample 2: the grid of the two sub-DAC frames alone (no noise, no kT/C) leaves -1.0 %, the kT/C of the frames' sampling brings it to 0.68 % rms, and the comparator noise to 1.06 % rms. All three enter each frame once, before its first decision, so a finer last step cannot average them; only more frames can. Halving the error takes four times the frames, 44 cycles more for the sub-DAC frames alone, and the first code comes at 154 cycles against the 160 that the specification allows.
+The repeated decision does not make the stored sub unit better, so it was not carried into the RTL. The same study split the error of the sub unit at ss sample 2 over 400 seeds: the grid of the two sub-DAC frames alone (no noise, no kT/C) leaves -1.00 % with a standard deviation of 0.12 %, the kT/C of the frames' sampling alone gives -0.55 % and 0.68 %, and kT/C with the comparator noise -0.70 % and 1.06 %. All three enter each frame once, before its first decision, so a finer last step cannot average them; only more frames can. Halving the error takes four times the frames, 44 cycles more for the sub-DAC frames alone, and the first code comes at 154 cycles against the 160 that the specification allows.
 
 
 ## Status
 
-Unmet, with 0.821 LSB in the CI runs of commits df33371 and 7b91e62 and 0.605 LSB as the best CI figure (commit 256a6f7), and listed in signoff/pending under newsar:spec:model_dnl with its three attempts. Analysis: the grid of the conversion takes 0.33 to 0.47 LSB of the 0.7 LSB, and the stored sub unit, from two sub-DAC frames, carries about 1 % rms at ss and 1.8 % at ff from the frame grid, kT/C and comparator noise. Less noise in the measurement frames needs more quiet capacitance than the comparator's 4 ns at ss, -40 C allows (attempts one and two), and averaging needs frames that the 160-cycle start-up does not have (attempt three). What would move the row is a change of the specification's budgets, a longer start-up or a twelfth comparison, neither of which this design may take.
+Unmet, with 0.821 LSB in the CI runs of commits df33371 and 7b91e62 and 0.605 LSB as the best CI figure (commit 256a6f7), and listed in signoff/pending under newsar:spec:model_dnl with its three attempts. Analysis: the grid of the conversion takes 0.33 to 0.47 LSB of the 0.7 LSB, and the stored sub unit, from two sub-DAC frames, scatters with a standard deviation of about 1.1 % at ss and 1.8 % at ff from the frame grid, kT/C and comparator noise. Less noise in the measurement frames needs more quiet capacitance than the comparator's 4 ns at ss, -40 C allows (attempts one and two), and averaging needs frames that the 160-cycle start-up does not have (attempt three). What would move the row is a change of the specification's budgets, a longer start-up or a twelfth comparison, neither of which this design may take.

@@ -23,4 +23,4 @@ The last change was taken into the design and run in CI on a clean clone of comm
 
 ## Status
 
-Unmet at the crossing, listed in signoff/pending with its three attempts and a best figure of -78.8 dBFS. The model DNL has since been shown out of reach of this design for reasons of its own (note on the thin margin of the model DNL), so the mismatch draws no longer hold the standard-vt device back; the oxide row does. Each attempt that cures the leakage raises the largest oxide ratio at ss above the 1.068 of the design as built (1.073 and 1.084), and that row is already missed and binding. The bench's 750 ns of tracking is the case that shows the leak: the converter tracks for two cycles and refills the capacitor at every hold, and its sampling HD3 is judged at ss, where it is met.
+Unmet at the crossing, listed in signoff/pending with its three attempts and a best figure of -79.9 dBFS (the 1 um standard-vt device). The model DNL has since been shown out of reach of this design for reasons of its own (note on the thin margin of the model DNL), so the mismatch draws no longer hold the standard-vt device back; the oxide row does. Each attempt that cures the leakage raises the largest oxide ratio at ss above the 1.068 of the design as built (1.073 and 1.084), and that row is already missed and binding. The bench's 750 ns of tracking is the case that shows the leak: the converter tracks for two cycles and refills the capacitor at every hold, and its sampling HD3 is judged at ss, where it is met.
