@@ -17,7 +17,7 @@ newsar is a 10-bit, 8 MS/s fully differential SAR ADC on SKY130 for the I or Q b
  vref --R+L--> ref_decap (cap_mim_m3_1) --> drivers, sub-node reset, vcm_gen
 ```
 
-Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The CI run of 2026-12-24 on a clean clone of commit 7b91e62 ended `SIGNOFF PASS` for the drawn array (`signoff/dac_array.toml`) and `SIGNOFF OPEN` for the converter (`signoff/newsar.toml`): 22 of its 25 rows are met, and the model DNL, the oxide voltage of the input gates and the preamp gain are not. Those three stand in `signoff/pending`, each with three recorded attempts, its best figure and the analysis of why this design does not reach it, set out under Open rows below. The converter is not signed off.
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The CI run of 2026-12-24 on a clean clone of commit 29c78bf ended `SIGNOFF PASS` for the drawn array (`signoff/dac_array.toml`) and `SIGNOFF OPEN` for the converter (`signoff/newsar.toml`): 22 of its 25 rows are met, and the model DNL, the oxide voltage of the input gates and the preamp gain are not. Those three stand in `signoff/pending`, each with three recorded attempts, its best figure and the analysis of why this design does not reach it, set out under Open rows below. The converter is not signed off.
 
 ## Results
 
@@ -76,7 +76,7 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 make test
 ```
 
-`make test` is what CI runs: the pytest cases of the measurement code, the spectrum code, the model and the datasheet generator, the pending list, `signoff run` on every configuration in `signoff/`, and the datasheet of that run written under `build/datasheet`. On a clean clone of commit 7b91e62 it took 27 min 14 s on 8 cores on 2026-12-24 and ended with `SIGNOFF OPEN`, every failing item being on the pending list.
+`make test` is what CI runs: the pytest cases of the measurement code, the spectrum code, the model and the datasheet generator, the pending list, `signoff run` on every configuration in `signoff/`, and the datasheet of that run written under `build/datasheet`. On a clean clone of commit 29c78bf it took 24 min 30 s on 8 cores on 2026-12-24 (27 min 14 s for commit 7b91e62, whose figures were the same) and ended with `SIGNOFF OPEN`, every failing item being on the pending list.
 
 ## Commands
 
