@@ -106,7 +106,7 @@ def analyse(events, waves, tclk, vref_nominal, levels, log_text):
     inputs = [entry[1] for entry in chosen]
     codes = [entry[2] for entry in chosen]
     error, gain = measure.dc_error(inputs, codes)
-    figures["dc_set"] = list(zip(inputs, codes))
+    figures["dc_set"] = chosen
     figures["dc_error_lsb"] = error
     figures["gain_error_pct"] = measure.gain_error_pct(gain)
     for level, code in zip(levels, codes):
@@ -166,26 +166,60 @@ def analyse(events, waves, tclk, vref_nominal, levels, log_text):
     return figures
 
 
-def model_difference(array, vref, dc_set):
-    """Largest difference between the model's codes, noise off, and the transistor codes, and the
-    same for the model's code before its final shift.
+def plate_decisions(waves, instant, tclk):
+    """Side lowered after each of the first ten decisions of a conversion, True for P, read from
+    which top plate fell, and the top-plate difference that the last decision sees."""
+    reads = [instant + (index + 0.5) * tclk for index in range(len(model.CONVERSION_CAPS) + 1)]
+    plate_p = [measure.value_at(waves, "topp", moment) for moment in reads]
+    plate_n = [measure.value_at(waves, "topn", moment) for moment in reads]
+    decisions = []
+    for index in range(len(model.CONVERSION_CAPS)):
+        fall_p = plate_p[index] - plate_p[index + 1]
+        fall_n = plate_n[index] - plate_n[index + 1]
+        if max(fall_p, fall_n) <= 0.0:
+            raise MeasurementError("no top plate fell after decision %d of the conversion at %.4g s"
+                                   % (index + 1, instant))
+        decisions.append(fall_p > fall_n)
+    return decisions, plate_p[-1] - plate_n[-1]
 
-    The fine code covers k to k + 1 where the model gives code k, so it is taken
-    from the middle of the transistor code, k + 0.5. Within 1 LSB there the
-    codes cannot differ by more than one.
-    """
+
+def stored_controller(figures):
+    """A controller holding the weights that the co-simulation printed at cal_done."""
+    try:
+        controller = model.Controller()
+        controller.weight_c1 = round(figures["cal_c1"] * (1 << model.WEIGHT_FRACTION))
+        controller.weight_c2 = round(figures["cal_c2"] * (1 << model.WEIGHT_FRACTION))
+        controller.weight_c3 = round(figures["cal_c3"] * (1 << model.WEIGHT_FRACTION))
+        controller.weight_sub = round(figures["cal_sub_unit"] * (1 << model.SUB_FRACTION))
+    except KeyError as missing:
+        raise MeasurementError("the co-simulation printed no %s" % missing.args[0]) from None
+    return controller
+
+
+def transistor_fine_codes(waves, dc_set, tclk, controller, lsb_v):
+    """The transistor codes as real numbers before the final rounding, as Controller.fine_of defines them."""
+    fine = []
+    for instant, _, _ in dc_set:
+        decisions, residual = plate_decisions(waves, instant, tclk)
+        fine.append(float(controller.fine_of(decisions, residual, lsb_v)))
+    return fine
+
+
+def model_difference(analog, dc_set, transistor_fine):
+    """Largest difference between the model's codes, noise off, and the transistor codes, and the
+    same for the codes before their final rounding."""
     if not dc_set:
         raise MeasurementError("no DC input to compare the model with")
-    inputs = [entry[0] for entry in dc_set]
-    transistor = [entry[1] for entry in dc_set]
-    predicted = model.dc_codes(array, vref, inputs)
-    fine = model.dc_fine_codes(array, vref, inputs)
-    if len(predicted) != len(transistor) or len(fine) != len(transistor):
-        raise MeasurementError("the model returned %d codes for %d inputs" % (len(predicted), len(inputs)))
-    for entry, code, real in zip(dc_set, predicted, fine):
-        print("model: %+.4f V transistor %d model %d fine %.3f" % (entry[0], entry[1], code, real))
-    coarse = max(abs(a - b) for a, b in zip(predicted, transistor))
-    return float(coarse), float(max(abs(real - code - 0.5) for real, code in zip(fine, transistor)))
+    if len(transistor_fine) != len(dc_set):
+        raise MeasurementError("%d fine codes for %d DC inputs" % (len(transistor_fine), len(dc_set)))
+    inputs = np.array([entry[-2] for entry in dc_set])
+    converter = model.Converter(analog.quiet())
+    predicted = [int(code) for code in converter.codes(inputs)]
+    fine = [float(value) for value in converter.fine_codes(inputs)]
+    for level, entry, code, real, measured in zip(inputs, dc_set, predicted, fine, transistor_fine):
+        print("model: %+.4f V transistor %d fine %.3f model %d fine %.3f" % (level, entry[-1], measured, code, real))
+    coarse = max(abs(code - entry[-1]) for code, entry in zip(predicted, dc_set))
+    return float(coarse), float(max(abs(real - measured) for real, measured in zip(fine, transistor_fine)))
 
 
 def levels_of(deck_text):
@@ -213,10 +247,13 @@ def main():
         events = measure.parse_eprint(log_text)
         waves = measure.read_wrdata(run_dir / "converter.dat", WAVES)
         figures = analyse(events, waves, 1.0 / fclk, vref, levels_of(deck), log_text)
-        array = extract.extract_weights(run_dir / "model_weights", header, netlist, vref)
+        array, tracking, comparator = extract.extract_all(run_dir / "model_blocks", header, netlist, vref)
+        analog = model.front_end(array, tracking, comparator, vref)
+        dc_set = figures.pop("dc_set")
+        transistor_fine = transistor_fine_codes(waves, dc_set, 1.0 / fclk, stored_controller(figures),
+                                               analog.code_lsb_v())
         figures["top_fixed_cu"] = array.fixed_units()
-        figures["model_diff_lsb"], figures["model_diff_fine_lsb"] = model_difference(array, vref,
-                                                                                    figures.pop("dc_set"))
+        figures["model_diff_lsb"], figures["model_diff_fine_lsb"] = model_difference(analog, dc_set, transistor_fine)
     except (ValueError, OSError, KeyError) as failure:
         print("converter: %s" % failure, file=sys.stderr)
         return 1

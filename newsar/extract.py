@@ -21,16 +21,21 @@ BOLTZMANN = 1.380649e-23
 PLATES = ["b1", "b2", "b3", "b4", "b5", "b6", "b7", "bs4", "bs2", "bs1", "bsx", "bsta", "bstb", "bsq"]
 SIDES = ["p", "n"]
 
-# COMMON MODES OF THE STEPS
-# In set-and-down switching every decision lowers one capacitor, so the top
-# plates' common mode falls from 0.9 V by half of each step, to about 0.41 V
-# after C1. The top plate's load (switch junctions, the preamplifier's gates)
-# depends on that voltage, which makes the steps about 0.25 % larger at
-# 0.41 V than at 0.9 V. The steps are read at both, and each capacitor takes
-# the step at the common mode where a conversion lowers it.
+# TOP-PLATE CHARGE
+# The junctions on the top plates and the preamplifier's gates make the
+# top-plate capacitance depend on each plate's own voltage, by about 0.5 %
+# between 0.4 and 0.9 V at tt. A step taken from 1.375 V is then about 1 mV
+# smaller than the same step from 0.9 V, which is where the weight transient
+# reads it. Each side's charge is swept from about 0.3 to 1.5 V with the other
+# side floating at 0.9 V, and the model takes every step from that curve at
+# the voltage where it happens.
 VCM = 0.9
-LOW_CM = 0.41
-MAIN_PLATES = 7             # b1 to b7, lowered in this order in a conversion
+SWEEP_CURRENT = 10e-6
+SWEEP_START = 10e-9
+SWEEP_DOWN = 160e-9         # 0.9 V to about 0.3 V on 2.6 pF, the slow corner's top plate
+SWEEP_BIN_V = 0.01
+SWEEP_LOW_V = 0.3
+SWEEP_HIGH_V = 1.5
 
 # STEP TIMING
 # The top plates float from 8 ns. Each bottom plate is lowered for 3 ns and
@@ -68,11 +73,13 @@ EDGE = 0.08e-9
 
 @dataclass
 class Array:
-    """Differential top-plate step per lowered capacitor, as a fraction of vref."""
+    """Differential top-plate step per lowered capacitor from 0.9 V, as a fraction of vref."""
     steps_p: np.ndarray
     steps_n: np.ndarray
     top_capacitance_p: float     # F, everything on the floating top plate
     top_capacitance_n: float
+    charge_p: tuple = None       # (volts, charge) of the top plate, capacitance 1 at 0.9 V, None if linear
+    charge_n: tuple = None
 
     def fixed_units(self, unit_index=PLATES.index("b7")):
         """Top-plate capacitance that no bottom plate switches (Cp), in units of C7, mean of both sides."""
@@ -228,8 +235,8 @@ def plate_nodes(side, driven=True):
 
 # (a) CAPACITOR WEIGHTS
 
-def weights_deck(header, netlist, cm=None, name="weights"):
-    cm = VCM if cm is None else cm
+def weights_deck(header, netlist, name="weights"):
+    cm = VCM
     lines = [opening("model weights: top-plate step of every capacitor of both arrays, top plates at %g V" % cm,
                      header, netlist)]
     # charge follows onb: low while the input gates track until 8 ns, high once they hold
@@ -508,43 +515,103 @@ def ktc_rms_v(capacitance, temperature_c):
     return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
 
 
+# (e) TOP-PLATE CHARGE
+
+def sweep_segments():
+    """(start, stop, current) of the current into each top plate: down, up past 1.4 V, back to 0.9 V."""
+    segments = {}
+    moment = SWEEP_START
+    for side in SIDES:
+        segments[side] = [(moment, moment + SWEEP_DOWN, -SWEEP_CURRENT),
+                          (moment + SWEEP_DOWN, moment + 3 * SWEEP_DOWN, SWEEP_CURRENT),
+                          (moment + 3 * SWEEP_DOWN, moment + 4 * SWEEP_DOWN, -SWEEP_CURRENT)]
+        moment += 4 * SWEEP_DOWN + SWEEP_START
+    return segments
+
+
+def charge_deck(header, netlist):
+    lines = [opening("model top-plate charge: each top plate swept from about 0.3 to 1.5 V by a known current",
+                     header, netlist)]
+    lines.append(FRONT_END % {"plates_p": plate_nodes("p", False), "plates_n": plate_nodes("n", False), "cm": VCM,
+                              "charge": "onb"})
+    lines.append("""
+* RESET AND FLOAT, AS IN THE WEIGHT TRANSIENT
+rinp vcm inp 50
+rinn vcm inn 50
+vons ons 0 pwl(0 {vdd} 7.9n {vdd} 8n 0)
+ron ons on 50
+vonbs onbs 0 pwl(0 0 7.9n 0 8n {vdd})
+ronb onbs onb 50
+vrstb rstbs 0 pwl(0 0 5.9n 0 6n {vdd})
+rrstb rstbs rstb 50
+
+* SWEEP CURRENTS
+""")
+    stop = 0.0
+    for side, segments in sweep_segments().items():
+        points = [(0.0, 0.0)]
+        for begin, end, current in segments:
+            points += [(begin, points[-1][1]), (begin + 0.2e-9, current)]
+            stop = end
+        points += [(stop, points[-1][1]), (stop + 0.2e-9, 0.0)]
+        lines.append("isweep%s 0 top%s %s" % (side, side, pwl(points)))
+    lines.append(top_plate_record("tran 0.1n %gn" % ((stop + 2e-9) * 1e9), "charge"))
+    return "\n".join(lines)
+
+
+def read_charge(run_dir):
+    """Each side's top-plate charge against its own voltage, in volts of its capacitance at 0.9 V.
+
+    The capacitance is read from the rate of the difference, so the small
+    share that the preamplifier carries to the other plate is counted.
+    """
+    waves = read_wrdata(Path(run_dir) / "charge.dat", ["topp", "topn"])
+    time = waves["time"]
+    bins = np.arange(SWEEP_LOW_V, SWEEP_HIGH_V + SWEEP_BIN_V / 2, SWEEP_BIN_V)
+    tables = {}
+    for side, segments in sweep_segments().items():
+        other = "n" if side == "p" else "p"
+        own = waves["top" + side]
+        rate = np.gradient(own - waves["top" + other], time)
+        volts, capacitance = [], []
+        for begin, end, current in segments:
+            chosen = (time > begin + 1e-9) & (time < end - 1e-9)
+            if np.count_nonzero(chosen) < 100:
+                raise MeasurementError("charge.dat holds too few samples of the %s sweep" % side)
+            if not np.all(rate[chosen] * current > 0):
+                raise MeasurementError("top plate %s did not follow its sweep current, see charge.dat" % side)
+            volts.append(own[chosen])
+            capacitance.append(current / rate[chosen])
+        volts, capacitance = np.concatenate(volts), np.concatenate(capacitance)
+        table = []
+        for centre in bins:
+            inside = np.abs(volts - centre) <= SWEEP_BIN_V / 2
+            if np.any(inside):
+                table.append((centre, float(np.median(capacitance[inside]))))
+        grid = np.array([entry[0] for entry in table])
+        values = np.array([entry[1] for entry in table])
+        if len(grid) < 2 or grid[0] > 0.4 or grid[-1] < 1.4:
+            raise MeasurementError("the %s sweep covers only %.2f to %.2f V" % (side, grid.min(), grid.max()))
+        values = values / float(np.interp(VCM, grid, values))
+        charge = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))])
+        charge -= float(np.interp(VCM, grid, charge))
+        tables[side] = (grid, charge)
+    return tables
+
+
 # ALL BLOCKS
 
-def conversion_steps(high, low, vref):
-    """Each capacitor's step at the common mode where a conversion lowers it.
-
-    high and low are the arrays read at VCM and LOW_CM, in fractions of vref.
-    The common mode before each main capacitor is VCM less half of the steps
-    lowered before it; the sub-DAC acts at the end, at LOW_CM. Between the two
-    the step is taken as linear in the common mode.
-    """
-    sides = {}
-    for side in SIDES:
-        steps_high = getattr(high, "steps_" + side)
-        steps_low = getattr(low, "steps_" + side)
-        common_mode = VCM
-        steps = []
-        for index in range(len(PLATES)):
-            if index >= MAIN_PLATES:
-                common_mode = LOW_CM
-            share = min(max((VCM - common_mode) / (VCM - LOW_CM), 0.0), 1.0)
-            steps.append((1.0 - share) * steps_high[index] + share * steps_low[index])
-            if index < MAIN_PLATES:
-                common_mode -= 0.5 * vref * steps_high[index]
-        sides[side] = np.array(steps)
-    return Array(steps_p=sides["p"], steps_n=sides["n"],
-                 top_capacitance_p=high.top_capacitance_p, top_capacitance_n=high.top_capacitance_n)
-
-
 def weight_decks(header, netlist):
-    return {"weights": weights_deck(header, netlist),
-            "weights_low": weights_deck(header, netlist, LOW_CM, "weights_low")}
+    return {"weights": weights_deck(header, netlist), "charge": charge_deck(header, netlist)}
 
 
 def read_conversion_weights(run_dir, vref, logs):
-    for name in ("weights", "weights_low"):
+    for name in ("weights", "charge"):
         printed(logs[name], name + "_done")
-    return conversion_steps(read_weights(run_dir, vref), read_weights(run_dir, vref, "weights_low"), vref)
+    array = read_weights(run_dir, vref)
+    tables = read_charge(run_dir)
+    array.charge_p, array.charge_n = tables["p"], tables["n"]
+    return array
 
 
 def extract_weights(run_dir, header, netlist, vref):

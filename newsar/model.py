@@ -79,8 +79,8 @@ BRIDGE_CU = sum(((side + MIM_GROWTH_UM) / (UNIT_SIDE_UM + MIM_GROWTH_UM)) ** 2 f
 SUB_DAC_UNITS = 8
 SUB_DAC_IDEAL_CU = SUB_DAC_UNITS * BRIDGE_CU / (BRIDGE_CU + sum(SUB_UNITS))
 
-EFFECTS = ("capacitor_errors", "bridge_parasitic", "ktc", "sampling_distortion", "comparator_noise",
-           "comparator_offset")
+EFFECTS = ("capacitor_errors", "bridge_parasitic", "top_plate_charge", "ktc", "sampling_distortion",
+           "comparator_noise", "comparator_offset")
 WITHOUT_VARIABLE = "MODEL_WITHOUT"
 
 LINEARITY_FILE = "model_linearity.csv"
@@ -89,12 +89,39 @@ SPECTRUM_FILE = "model_spectrum.csv"
 
 # ANALOG FRONT END
 
+# TOP PLATES
+# Each sample's two top plates travel as one complex number: the difference
+# in the real part and the common mode's departure from 0.9 V in the
+# imaginary part. The controller's arithmetic passes it through unchanged,
+# and the charge curves need each plate's own voltage.
+
+def plates(top):
+    top = np.asarray(top, dtype=complex)
+    common_mode = VCM + top.imag
+    return common_mode + top.real / 2, common_mode - top.real / 2
+
+
+def joined(plate_p, plate_n):
+    return (plate_p - plate_n) + 1j * (0.5 * (plate_p + plate_n) - VCM)
+
+
+def extended(curve):
+    """Charge curve with straight ends one volt beyond its sweep."""
+    volts, charge = (np.asarray(values, dtype=float) for values in curve)
+    low_slope = (charge[1] - charge[0]) / (volts[1] - volts[0])
+    high_slope = (charge[-1] - charge[-2]) / (volts[-1] - volts[-2])
+    return (np.concatenate([[volts[0] - 1.0], volts, [volts[-1] + 1.0]]),
+            np.concatenate([[charge[0] - low_slope], charge, [charge[-1] + high_slope]]))
+
+
 @dataclass
 class FrontEnd:
     """Arrays, sampling and comparator of one corner and mismatch sample, in volts."""
-    steps_p: np.ndarray                  # differential step per lowered P capacitor, fraction of vref
+    steps_p: np.ndarray                  # differential step per lowered P capacitor from 0.9 V, fraction of vref
     steps_n: np.ndarray
     vref: float = 1.0
+    charge_p: tuple = None               # top-plate charge against voltage, capacitance 1 at 0.9 V; None is linear
+    charge_n: tuple = None
     offset_v: float = 0.0                # comparator, referred to its input at trim 32
     trim_step_v: float = 0.9e-3
     noise_v: float = 0.0                 # comparator rms, an estimate from .noise
@@ -131,21 +158,38 @@ class FrontEnd:
             return np.zeros(shape)
         return self.rng.normal(0.0, math.sqrt(2.0) * self.ktc_v, shape)
 
-    def decide(self, top_difference, trim):
+    def seen(self, top, trim):
+        """Top-plate difference as the comparator sees it, offset and trim included, noise not."""
+        return np.real(top) + self.offset_v - (trim - TRIM_RESET) * self.trim_step_v
+
+    def decide(self, top, trim):
         """Comparator decisions, True where the P top plate is the higher."""
-        seen = top_difference + self.offset_v - (trim - TRIM_RESET) * self.trim_step_v
+        seen = self.seen(top, trim)
         if self.noise_v > 0.0:
-            seen = seen + self.rng.normal(0.0, self.noise_v, np.shape(top_difference))
+            seen = seen + self.rng.normal(0.0, self.noise_v, np.shape(top))
         return seen > 0.0
 
-    def lower(self, top_difference, comp, cap):
-        """Lower capacitor `cap` on the higher side."""
-        return np.where(comp, top_difference - self.vref * self.steps_p[cap],
-                        top_difference + self.vref * self.steps_n[cap])
+    def fall(self, plate, curve, step):
+        """Plate voltage after lowering a capacitor whose step from 0.9 V is `step` (fraction of vref)."""
+        if curve is None:
+            return plate - self.vref * step
+        volts, charge = extended(curve)
+        moved = -np.interp(VCM - self.vref * step, volts, charge)
+        return np.interp(np.interp(plate, volts, charge) - moved, charge, volts)
 
-    def lower_one(self, top_difference, cap, on_p):
-        step = self.steps_p[cap] if on_p else -self.steps_n[cap]
-        return top_difference - self.vref * step
+    def lower(self, top, comp, cap):
+        """Lower capacitor `cap` on the higher side."""
+        plate_p, plate_n = plates(top)
+        fallen_p = self.fall(plate_p, self.charge_p, self.steps_p[cap])
+        fallen_n = self.fall(plate_n, self.charge_n, self.steps_n[cap])
+        return joined(np.where(comp, fallen_p, plate_p), np.where(comp, plate_n, fallen_n))
+
+    def lower_one(self, top, cap, on_p):
+        return self.lower(top, np.full(np.shape(top), on_p), cap)
+
+    def code_lsb_v(self):
+        """One code LSB at the top plates, from the step of C7, which the code unit is anchored to."""
+        return self.vref * 0.5 * (self.steps_p[C7] + self.steps_n[C7]) / UNIT_LSB
 
 
 def nominal_front_end(sub_unit_lsb=RESET_WEIGHTS["sub"] / 256, **options):
@@ -311,9 +355,27 @@ class Controller:
         fine = sums + self.code_bias
         return np.clip(fine >> SUM_FRACTION, 0, CODES - 1)
 
-    def fine(self, sums):
-        """Code as a real number before the final shift, not clipped."""
-        return (sums + self.code_bias) / (1 << SUM_FRACTION)
+    def fine(self, analog, held):
+        """Code as a real number before the final rounding, not clipped (fine_of)."""
+        top = held
+        decisions = []
+        for cap in CONVERSION_CAPS:
+            comp = analog.decide(top, self.trim)
+            top = analog.lower(top, comp, cap)
+            decisions.append(comp)
+        return self.fine_of(decisions, np.real(top), analog.code_lsb_v())
+
+    def fine_of(self, decisions, residual_v, lsb_v):
+        """Fine code from the first ten decisions (True where the P side was lowered) and the
+        top-plate difference that the last decision sees.
+
+        The comparator offset is taken as the one that the calibration decoded, so it drops out:
+        the code bias is the reset value, and the residual is not shifted.
+        """
+        total = np.zeros(np.shape(residual_v), dtype=np.int64)
+        for cap, comp in zip(CONVERSION_CAPS, decisions):
+            total += np.where(comp, self.weight(cap), -self.weight(cap))
+        return (total + CODE_BIAS) / (1 << SUM_FRACTION) + np.asarray(residual_v) / lsb_v
 
     def convert(self, analog, held):
         return self.correct(self.convert_sums(analog, held))
@@ -333,8 +395,7 @@ class Converter:
         return self.controller.convert(self.analog, held)
 
     def fine_codes(self, difference_v, slope_v_per_s=None):
-        held = self.analog.sample(difference_v, slope_v_per_s)
-        return self.controller.fine(self.controller.convert_sums(self.analog, held))
+        return self.controller.fine(self.analog, self.analog.sample(difference_v, slope_v_per_s))
 
     def registers(self):
         control = self.controller
@@ -512,6 +573,13 @@ def bridge_parasitic(array, steps, on=True):
     return scaled
 
 
+def top_plate_charge(array, on=True):
+    """Charge curves of both top plates, or plates of constant capacitance that take every step as read at 0.9 V."""
+    if on:
+        return {"charge_p": array.charge_p, "charge_n": array.charge_n}
+    return {"charge_p": None, "charge_n": None}
+
+
 def ktc(array, on=True):
     capacitance = 0.5 * (array.top_capacitance_p + array.top_capacitance_n)
     return {"ktc_v": extract.ktc_rms_v(capacitance, temperature_c()) if on else 0.0}
@@ -559,6 +627,7 @@ def front_end(array, tracking=None, comparator=None, vref=1.0, seed=DEFAULT_SEED
     options = {"vref": vref, "rng": np.random.default_rng(seed)}
     steps = capacitor_errors(array, "capacitor_errors" not in off)
     options.update(bridge_parasitic(array, steps, "bridge_parasitic" not in off))
+    options.update(top_plate_charge(array, "top_plate_charge" not in off))
     if tracking is not None:
         options.update(sampling_distortion(tracking, "sampling_distortion" not in off))
         options.update(ktc(array, "ktc" not in off))
@@ -568,17 +637,16 @@ def front_end(array, tracking=None, comparator=None, vref=1.0, seed=DEFAULT_SEED
     return FrontEnd(**options)
 
 
-def dc_codes(array, vref, inputs_v):
-    """Model codes, noise off and calibration included, for differential DC inputs in volts,
-    on the weights of an array simulation."""
-    converter = Converter(front_end(array, vref=vref).quiet())
+def dc_codes(array, vref, inputs_v, tracking=None, comparator=None):
+    """Model codes with noise off, calibration included, for differential DC inputs in volts,
+    from the block results of one corner."""
+    converter = Converter(front_end(array, tracking, comparator, vref).quiet())
     return [int(code) for code in converter.codes(np.asarray(inputs_v, dtype=float))]
 
 
-def dc_fine_codes(array, vref, inputs_v):
-    """The codes of dc_codes as real numbers before the controller's final shift: the sums plus the
-    code bias over 2^11, so that code k covers k to k + 1."""
-    converter = Converter(front_end(array, vref=vref).quiet())
+def dc_fine_codes(array, vref, inputs_v, tracking=None, comparator=None):
+    """The codes of dc_codes as real numbers before the final rounding (Controller.fine)."""
+    converter = Converter(front_end(array, tracking, comparator, vref).quiet())
     return [float(value) for value in converter.fine_codes(np.asarray(inputs_v, dtype=float))]
 
 

@@ -386,28 +386,94 @@ def nominal_array():
                          top_capacitance_n=1.7e-12)
 
 
-def test_fine_codes_lie_inside_their_codes_and_follow_the_input():
+def test_fine_codes_of_exact_weights_are_the_input_in_lsb():
     inputs = np.linspace(-0.95, 0.95, 77)
-    codes = model.dc_codes(nominal_array(), 1.0, inputs)
-    fine = np.array(model.dc_fine_codes(nominal_array(), 1.0, inputs))
-    assert np.all(fine >= codes) and np.all(fine < np.array(codes) + 1)
-    assert np.max(np.abs(fine - (512.5 + inputs / LSB_V))) < 1.0
+    converter = model.Converter(model.nominal_front_end(), calibrated=False)
+    assert converter.fine_codes(inputs) == pytest.approx(512.5 + inputs / LSB_V, abs=1e-9)
+    codes = converter.codes(inputs)
+    half_step = model.RESET_WEIGHTS["sub"] / 256 / 2
+    assert np.all(np.abs(converter.fine_codes(inputs) - (codes + 0.5)) <= 0.5 + half_step)
+
+
+def test_fine_code_adds_weights_by_side_and_the_residual():
+    controller = model.Controller()
+    lsb = 2e-3
+    up = [True] + [False] * 9
+    down = [False] + [True] * 9
+    first = controller.fine_of(up, 0.5e-3, lsb) - controller.fine_of(down, 0.5e-3, lsb)
+    lower = sum(controller.weight(cap) for cap in model.CONVERSION_CAPS[1:])
+    assert first == pytest.approx(2 * (controller.weight(model.C1) - lower) / 2048)
+    assert controller.fine_of(up, 0.5e-3, lsb) - controller.fine_of(up, -0.5e-3, lsb) == pytest.approx(0.5)
+
+
+def dc_conversions(codes):
+    return [(1e-6 * index, level, code) for index, (level, code) in enumerate(zip(DC_LEVELS_V, codes))]
 
 
 def test_model_difference_gives_the_code_and_fine_differences(capsys):
-    fine = model.dc_fine_codes(nominal_array(), 1.0, DC_LEVELS_V)
-    codes = model.dc_codes(nominal_array(), 1.0, DC_LEVELS_V)
-    for shift in ([0, 0, 0, 0], [0, 1, 0, -2]):
+    analog = model.front_end(nominal_array())
+    converter_model = model.Converter(analog.quiet())
+    codes = [int(code) for code in converter_model.codes(np.array(DC_LEVELS_V))]
+    fine = [float(value) for value in converter_model.fine_codes(np.array(DC_LEVELS_V))]
+    for shift, fine_shift in (([0, 0, 0, 0], [0.0, 0.0, 0.0, 0.0]), ([0, 1, 0, -2], [0.1, -0.3, 0.6, -0.2])):
         transistor = [code + step for code, step in zip(codes, shift)]
-        coarse, fine_difference = converter.model_difference(nominal_array(), 1.0,
-                                                             list(zip(DC_LEVELS_V, transistor)))
+        measured = [value + step for value, step in zip(fine, fine_shift)]
+        coarse, fine_difference = converter.model_difference(analog, dc_conversions(transistor), measured)
         assert coarse == max(abs(step) for step in shift)
-        assert fine_difference == pytest.approx(max(abs(real - code - 0.5) for real, code in zip(fine, transistor)))
-    assert fine_difference > 2.0
+        assert fine_difference == pytest.approx(max(abs(step) for step in fine_shift), abs=1e-9)
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("model: ")]
     assert len(lines) == 8 and all(" fine " in line for line in lines)
 
 
-def test_model_difference_of_an_empty_dc_set_fails():
+def test_model_difference_of_an_empty_or_unequal_dc_set_fails():
+    analog = model.front_end(nominal_array())
     with pytest.raises(MeasurementError, match="no DC input"):
-        converter.model_difference(nominal_array(), 1.0, [])
+        converter.model_difference(analog, [], [])
+    with pytest.raises(MeasurementError, match="3 fine codes for 4"):
+        converter.model_difference(analog, dc_conversions([9, 348, 687, 1015]), [9.5, 348.5, 687.5])
+
+
+# TRANSISTOR FINE CODE
+
+TCLK = 1 / 104e6
+
+
+def plate_waves(falls, residual):
+    """Top plates read at the middle of each decision cycle: falls[k] lowers P (True) or N by 10 mV,
+    each plate wobbling by 0.1 mV the other way, and the last difference is `residual`."""
+    plate_p, plate_n = [0.9], [0.9]
+    for on_p in falls:
+        plate_p.append(plate_p[-1] - (10e-3 if on_p else -0.1e-3))
+        plate_n.append(plate_n[-1] - (-0.1e-3 if on_p else 10e-3))
+    shift = residual - (plate_p[-1] - plate_n[-1])
+    time = np.array([(index + 0.5) * TCLK for index in range(len(plate_p))])
+    return {"time": time, "topp": np.array(plate_p) + shift, "topn": np.array(plate_n)}
+
+
+def test_plate_decisions_read_which_plate_fell_and_the_residual():
+    falls = [True, False, False, True, True, False, True, False, False, True]
+    decisions, residual = converter.plate_decisions(plate_waves(falls, 0.3e-3), 0.0, TCLK)
+    assert decisions == falls and residual == pytest.approx(0.3e-3)
+    decisions, _ = converter.plate_decisions(plate_waves([not fall for fall in falls], -0.3e-3), 0.0, TCLK)
+    assert decisions == [not fall for fall in falls]
+
+
+def test_plate_decisions_without_a_fall_fail():
+    waves = plate_waves([True] * 10, 0.0)
+    waves["topp"][3:] = waves["topp"][2]
+    waves["topn"][3:] = waves["topn"][2]
+    with pytest.raises(MeasurementError, match="no top plate fell after decision 3"):
+        converter.plate_decisions(waves, 0.0, TCLK)
+
+
+def test_transistor_fine_code_uses_the_printed_weights():
+    printed = {"cal_c1": 238.7812, "cal_c2": 130.0938, "cal_c3": 67.5156, "cal_sub_unit": 0.66797}
+    controller = converter.stored_controller(printed)
+    assert (controller.weight_c1, controller.weight_c2, controller.weight_c3, controller.weight_sub) == (
+        15282, 8326, 4321, 171)
+    falls = [True] + [False] * 9
+    fine = converter.transistor_fine_codes(plate_waves(falls, 1e-3), [(0.0, 0.5, 700)], TCLK, controller, 2e-3)
+    assert fine == [pytest.approx(float(controller.fine_of(falls, 1e-3, 2e-3)))]
+    del printed["cal_c2"]
+    with pytest.raises(MeasurementError, match="printed no cal_c2"):
+        converter.stored_controller(printed)

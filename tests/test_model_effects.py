@@ -17,13 +17,18 @@ TONE_LSB = 10 ** (model.SINE_DBFS / 20) / LSB_V
 
 # BLOCK RESULTS
 
-def block_array(sub_dac_cu=model.SUB_DAC_IDEAL_CU, errors_p=None, errors_n=None, top_capacitance=1.7e-12):
+# one per cent less capacitance below 0.9 V than above
+LOW_SIDE_CURVE = (np.array([0.3, 0.9, 1.5]), np.array([-0.99 * 0.6, 0.0, 0.6]))
+
+
+def block_array(sub_dac_cu=model.SUB_DAC_IDEAL_CU, errors_p=None, errors_n=None, top_capacitance=1.7e-12,
+                curve=None):
     """Steps of whole-unit capacitors with a given sub-DAC, each times (1 + its error)."""
     units = np.array(list(model.MAIN_UNITS) + [units * sub_dac_cu / 8 for units in model.SUB_UNITS])
     steps_p = UNIT_STEP * units * (1 + (np.zeros(units.size) if errors_p is None else np.asarray(errors_p)))
     steps_n = UNIT_STEP * units * (1 + (np.zeros(units.size) if errors_n is None else np.asarray(errors_n)))
     return extract.Array(steps_p=steps_p, steps_n=steps_n, top_capacitance_p=top_capacitance,
-                         top_capacitance_n=top_capacitance)
+                         top_capacitance_n=top_capacitance, charge_p=curve, charge_n=curve)
 
 
 def random_errors(seed, sigma=0.003):
@@ -85,21 +90,23 @@ def test_every_effect_on_passes_the_block_results_unchanged():
 FIELDS = {
     "capacitor_errors": ("steps_p", "steps_n"),
     "bridge_parasitic": ("steps_p", "steps_n"),
+    "top_plate_charge": ("charge_p", "charge_n"),
     "ktc": ("ktc_v",),
     "sampling_distortion": ("tau_p", "tau_n", "held_error"),
     "comparator_noise": ("noise_v", "noise_cal_v"),
     "comparator_offset": ("offset_v",),
 }
-IDEAL = {"ktc_v": 0.0, "tau_p": (0.0,), "tau_n": (0.0,), "held_error": (0.0,), "noise_v": 0.0,
+IDEAL = {"charge_p": None, "charge_n": None, "ktc_v": 0.0, "tau_p": (0.0,), "tau_n": (0.0,), "held_error": (0.0,), "noise_v": 0.0,
          "noise_cal_v": 0.0, "offset_v": 0.0}
 
 
 @pytest.mark.parametrize("name", EFFECTS)
 def test_an_effect_off_changes_its_own_fields_only(name):
-    blocks = (block_array(0.97, random_errors(2), random_errors(3)), block_tracking(), block_comparator())
+    blocks = (block_array(0.97, random_errors(2), random_errors(3), curve=LOW_SIDE_CURVE), block_tracking(),
+              block_comparator())
     full = model.front_end(*blocks)
     without = model.front_end(*blocks, without=[name])
-    for field in ("steps_p", "steps_n", "ktc_v", "tau_p", "tau_n", "held_error", "noise_v", "noise_cal_v",
+    for field in ("steps_p", "steps_n", "charge_p", "charge_n", "ktc_v", "tau_p", "tau_n", "held_error", "noise_v", "noise_cal_v",
                   "offset_v", "trim_step_v"):
         changed = not np.array_equal(np.asarray(getattr(full, field)), np.asarray(getattr(without, field)))
         assert changed == (field in FIELDS[name]), field
@@ -364,3 +371,34 @@ def test_linearity_record_needs_one_figure_per_code(tmp_path):
     short = spectrum.Linearity(**{**vars(measured.raw), "dnl": measured.raw.dnl[:1000]})
     with pytest.raises(SpectrumError):
         model.write_linearity(tmp_path / "linearity.csv", measured.linearity, short, "corner tt, sample 1")
+
+
+# TOP-PLATE CHARGE
+
+def test_a_step_follows_the_charge_curve_of_its_own_plate():
+    step = 0.45
+    steps = np.full(14, step)
+    curved = model.FrontEnd(steps_p=steps, steps_n=steps, charge_p=LOW_SIDE_CURVE, charge_n=LOW_SIDE_CURVE)
+    linear = model.FrontEnd(steps_p=steps, steps_n=steps)
+
+    # from 0.9 V every front end takes the step as read there
+    for analog in (curved, linear):
+        assert np.real(analog.lower_one(np.zeros(1), C1, True))[0] == pytest.approx(-step, abs=1e-12)
+
+    # P at 1.4 V and N at 0.4 V: the step runs where the capacitance is 1 % higher than below 0.9 V
+    top = np.array([1.0 + 0j])
+    lowered = curved.lower_one(top, C1, True)
+    plate_p, plate_n = model.plates(lowered)
+    assert plate_p[0] == pytest.approx(1.4 - 0.99 * step, abs=1e-12)
+    assert plate_n[0] == pytest.approx(0.4, abs=1e-12)
+    assert np.real(linear.lower_one(top, C1, True))[0] == pytest.approx(1.0 - step, abs=1e-12)
+
+    # the N side falls by its own curve, and a comparison lowers the higher side
+    lowered = curved.lower(np.array([-1.0 + 0j, 1.0 + 0j]), np.array([False, True]), C1)
+    assert np.real(lowered) == pytest.approx([-1.0 + 0.99 * step, 1.0 - 0.99 * step], abs=1e-12)
+
+
+def test_the_charge_curve_runs_on_straight_beyond_its_sweep():
+    volts, charge = model.extended(LOW_SIDE_CURVE)
+    assert np.interp(0.0, volts, charge) == pytest.approx(-0.99 * 0.9)
+    assert np.interp(2.0, volts, charge) == pytest.approx(1.1)

@@ -1,11 +1,12 @@
 # Effects in the behavioural model
 
-The model's front end is built from six effects. Each is one function in newsar/model.py that takes the block results of one corner and mismatch sample and returns the front-end fields that it sets. With every effect on, those fields are the block results unchanged, so the figures are exactly those of the model before the effects were separated. With an effect off, its fields take their ideal values and the others stay as extracted.
+The model's front end is built from seven effects. Each is one function in newsar/model.py that takes the block results of one corner and mismatch sample and returns the front-end fields that it sets. With every effect on, those fields are the block results unchanged, so the figures are exactly those of the model before the effects were separated. With an effect off, its fields take their ideal values and the others stay as extracted.
 
 | Effect | Function | Taken from | Value when off |
 |---|---|---|---|
 | capacitor_errors | `capacitor_errors` | step of each of the 14 capacitors per side, from the weight transients with mismatch | the controller's ratios (46, 25, 13, 7, 4, 2, 1 units and the sub-DAC at 4, 2, 1, 1, 0.5, 0.5, 0.25 sub units) on the mean main unit and the extracted sub-DAC weight, both sides alike |
 | bridge_parasitic | `bridge_parasitic` | sub-DAC weight through the bridge, against the mean main unit of both arrays | every sub-DAC step scaled so that the sub-DAC weighs 1.0146 Cu |
+| top_plate_charge | `top_plate_charge` | charge of each top plate against its own voltage, from the charge sweep (see the note on top-plate charge) | plates of constant capacitance, every step as read at 0.9 V |
 | ktc | `ktc` | top-plate capacitance and temperature | no sampled noise |
 | sampling_distortion | `sampling_distortion` | tracking time constants and the held-error fit of the tracking transient | ideal tracking and no held error |
 | comparator_noise | `comparator_noise` | .noise of the preamplifier, conversion and quiet settings (an estimate) | no comparator noise |
@@ -34,7 +35,7 @@ All random draws of one sample share one generator. Switching off kT/C or compar
 
 ## Figures with one effect off
 
-These come from tt sample 1, with `python3 -m newsar.model --without NAME` run in a copy of that sample's folder of `signoff sim signoff/newsar.toml model --corner tt`, with its SIGNOFF settings, on 2026-12-24. The last row was run with all six names in MODEL_WITHOUT.
+These come from tt sample 1, with `python3 -m newsar.model --without NAME` run in a copy of that sample's folder of `signoff sim signoff/newsar.toml model --corner tt`, with its SIGNOFF settings, on 2026-12-24. The last row was run with all six names in MODEL_WITHOUT. The table was made before the top_plate_charge effect existed, when the model took each step from the common mode of its plates instead.
 
 | Off | dnl_lsb | dnl_raw_lsb | inl_lsb | sndr_db | sfdr_db |
 |---|---|---|---|---|---|

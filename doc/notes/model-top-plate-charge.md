@@ -1,0 +1,28 @@
+# Top-plate charge and the model's agreement with the transistors
+
+## Failure
+
+The converter bench compares the model's codes, with noise off, against the transistor codes of the DC set. In the CI run of commit 115f9a6 the codes agreed within 1 LSB at every corner, but the model's code before rounding sat 1.04 LSB from the middle of the transistor code at +0.95 V at tt and 0.38 LSB the other way at -0.95 V. The difference grew with the input's magnitude.
+
+## Cause
+
+We replayed the tt conversions of the transistor run against the model, step by step, by reading the top-plate difference in the middle of each decision cycle. The sampled difference agreed within 0.37 mV. After the first capacitor (C1) was lowered, the transistor's top plates stood about 1 mV further from balance than the model's, at every input, and the later steps added little.
+
+Short transients of the front end alone, with the plates sampled at 0.9 V plus and minus half an input and C1 lowered on the higher side, gave this step (tt, scratch decks built from the weight transient of that run):
+
+| Input (V) | Plate lowered, from and to (V) | C1 step (mV) |
+|---|---|---|
+| 0 | 0.900 to 0.449 | 451.16 |
+| 0.10 | 0.950 to 0.499 | 450.78 |
+| 0.20 | 1.000 to 0.549 | 450.50 |
+| 0.33 | 1.065 to 0.614 | 450.28 |
+| 0.95 | 1.375 to 0.925 | 450.35 |
+
+The same decks without the preamplifier gave 452.96 and 451.84 mV at 0 and 0.95 V, so the preamplifier is not the main cause. The top-plate capacitance depends on the plate's own voltage: a sweep of one plate by a known current gave 2299.6 fF at 0.4 V, 2308.5 fF at 0.7 V and 2313 to 2314 fF from 0.9 to 1.4 V at tt, mostly from the junctions of the switches on the top plate. The model read every step at 0.9 V, where the lowered plate falls through the region of least capacitance, so it took the C1 step of a conversion about 0.2 % too large. The calibration frames lower C1 from 0.9 V, so the stored C1 did not carry the same error, and the conversion codes moved by about half an LSB with the sign of the input.
+
+## Fix
+
+- The model's block simulations sweep each top plate from about 0.3 to 1.5 V with a 10 uA current, the other plate floating at 0.9 V, and store each plate's charge against its own voltage (newsar/extract.py, charge deck). This replaces the weight transient at 0.41 V and the common-mode interpolation of the steps.
+- The model keeps each plate's own voltage and lowers a capacitor by the charge of its step at 0.9 V, taken from that plate's curve at the voltage where the step happens. The effect is named top_plate_charge and can be switched off.
+- The agreement runs the model with every effect but the noise, so the held error of the sampling switches and the comparator offset take part.
+- The fine code was compared with the middle of the transistor code, which carries up to half an LSB of the transistor's own rounding. Both fine codes are now built the same way: the code bias at its reset value, the weights of the first ten decisions, and the residual before the eleventh decision in code LSB. The transistor's decisions are read from which top plate fell, and its weights from the registers that the co-simulation prints. The comparator offset drops out of both, as the calibration removes it.
