@@ -6,6 +6,7 @@ include mk/logic.mk
 include mk/flow.mk
 include mk/array.mk
 include mk/datasheet.mk
+include mk/study.mk
 
 .PHONY: all typ corners model crossings test pytest signoff pending clean datasheet datasheet-check
 

@@ -25,7 +25,7 @@ RIM_VIA_X = -HALF - 320                     # via centre on the left rim
 STRIP = 400                                 # half width of the metal4 strips
 HALF_SIZE = 2235                            # 2.234 um in the schematic, on the 5 nm grid
 QUARTER_SIZE = 1505
-BRIDGE_TRIM_SIZE = 1790                     # 1.79 um, the bridge's second plate
+BRIDGE_TRIM_SIZE = 2015                     # 2.015 um, the bridge's second plate
 
 # PLACEMENT
 # One character a unit, top row first, with the array centre in the middle of

@@ -7,9 +7,11 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -73,7 +75,7 @@ NOISE_NOTE = "note: comparator noise is an estimate from .noise of the preamplif
 # The bridge plates of dac_array, grown by the PDK's 0.15 um on each drawn
 # side, in series with the sub-DAC capacitors at the controller's ratios.
 UNIT_SIDE_UM = 3.16
-BRIDGE_SIDES_UM = (3.16, 1.79)
+BRIDGE_SIDES_UM = (3.16, 2.015)
 MIM_GROWTH_UM = 0.15
 BRIDGE_CU = sum(((side + MIM_GROWTH_UM) / (UNIT_SIDE_UM + MIM_GROWTH_UM)) ** 2 for side in BRIDGE_SIDES_UM)
 SUB_DAC_UNITS = 8
@@ -592,6 +594,9 @@ def arguments(argv):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in STUDIES:
+        return STUDIES[argv[0]](argv[1:])
     options = arguments(argv)
     try:
         off = effects_off(options.without + [os.environ.get(WITHOUT_VARIABLE, "")])
@@ -664,6 +669,143 @@ def main(argv=None):
         record.write("effects_on = %s\n" % (" ".join(on) or "none"))
         record.write("effects_off = %s\n" % (" ".join(without) or "none"))
     return 0
+
+
+# SUB-DAC WEIGHT AND SEED STUDIES
+# Outside CI. Both re-use the controller and the ramp of the model bench; the
+# seed study reads the block results that a model run left in its folders.
+
+SWEEP_CU = tuple(round(1.0 + 0.005 * step, 3) for step in range(21))
+STUDY_SEEDS = 20
+DNL_LIMIT_LSB = 0.7
+STUDY_TARGET_LSB = 0.6
+
+
+def stored_exactly(converter):
+    """Store the true C1 to C3 and sub unit on the register grids, in place of calibration."""
+    truth = true_weights(converter.analog)
+    control = converter.controller
+    control.weight_c1, control.weight_c2, control.weight_c3 = (
+        round(truth[name] * (1 << WEIGHT_FRACTION)) for name in ("c1", "c2", "c3"))
+    control.weight_sub = round(truth["sub_unit"] * (1 << SUB_FRACTION))
+    return converter
+
+
+def with_sub_dac(analog, weight_cu):
+    """The same front end with its sub-DAC steps scaled to `weight_cu` main units."""
+    array = extract.Array(steps_p=analog.steps_p, steps_n=analog.steps_n, top_capacitance_p=1.0,
+                          top_capacitance_n=1.0)
+    scale = weight_cu / sub_dac_cu(array)
+    steps = {}
+    for name in ("steps_p", "steps_n"):
+        values = np.array(getattr(analog, name), dtype=float)
+        values[S4:] *= scale
+        steps[name] = values
+    return dataclasses.replace(analog, **steps)
+
+
+def calibrated_dnl(analog):
+    converter = Converter(analog)
+    linearity = spectrum.ramp_linearity(converter.codes(ramp_inputs()))
+    return linearity.dnl_worst, linearity.missing + linearity.unreached, converter
+
+
+def worst_codes(linearity, count=3):
+    dnl = np.nan_to_num(np.abs(linearity.dnl))
+    return [int(code) for code in np.argsort(dnl)[::-1][:count]]
+
+
+def read_block_results(run_dir):
+    """Array, tracking, comparator and vref of one finished model run, from the files it left."""
+    run_dir = Path(run_dir)
+    logs = {name: (run_dir / (name + ".log")).read_text(errors="replace")
+            for name in ("weights", "weights_low", "noise", "offset")}
+    header = run_dir / "header.spice"
+    vref = extract.header_parameter(header, "vref")
+    temperature = re.search(r"^\.temp\s+(\S+)", header.read_text(), flags=re.MULTILINE)
+    if not temperature:
+        raise MeasurementError("%s sets no temperature" % header)
+    array = extract.read_conversion_weights(run_dir, vref, logs)
+    return (array, extract.read_tracking(run_dir), extract.read_comparator(logs["noise"], logs["offset"]), vref,
+            float(temperature.group(1)))
+
+
+def sweep(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m newsar.model sweep",
+                                     description="Worst DNL against the sub-DAC weight, stored exactly and "
+                                                 "after calibration with several noise seeds.")
+    parser.add_argument("--run", help="folder of a finished model run whose block results are used, "
+                                      "sub-DAC scaled; nominal capacitors if left out")
+    parser.add_argument("--seeds", type=int, default=STUDY_SEEDS)
+    parser.add_argument("--noise-mv", type=float, default=0.30, help="comparator rms in conversion, nominal only")
+    parser.add_argument("--noise-cal-mv", type=float, default=0.20, help="comparator rms in calibration frames, "
+                                                                         "nominal only")
+    parser.add_argument("--ktc-uv", type=float, default=45.0, help="sampled rms per side, nominal only")
+    options = parser.parse_args(argv)
+
+    if options.run:
+        array, tracking, comparator, vref, temperature = read_block_results(options.run)
+        os.environ["SIGNOFF_TEMP"] = "%g" % temperature
+        base = front_end(array, tracking, comparator, vref)
+        source = "block results of %s" % options.run
+    else:
+        base = nominal_front_end(noise_v=options.noise_mv * 1e-3, noise_cal_v=options.noise_cal_mv * 1e-3,
+                                 ktc_v=options.ktc_uv * 1e-6)
+        source = ("nominal capacitors, comparator %.2f mV (calibration %.2f mV), kT/C %.0f uV"
+                  % (options.noise_mv, options.noise_cal_mv, options.ktc_uv))
+    print("# %s, %d seeds a point" % (source, options.seeds))
+    print("sub_dac_cu,sub_unit_lsb,dnl_exact_lsb,dnl_median_lsb,dnl_worst_lsb,above_limit,missing_codes")
+    for weight in SWEEP_CU:
+        analog = with_sub_dac(base, weight)
+        sub_unit = true_weights(analog)["sub_unit"]
+        exact = stored_exactly(Converter(analog.quiet(), calibrated=False))
+        exact_dnl = spectrum.ramp_linearity(exact.codes(ramp_inputs())).dnl_worst
+        results = [calibrated_dnl(dataclasses.replace(analog, rng=np.random.default_rng(seed)))
+                   for seed in range(1, options.seeds + 1)]
+        dnl = np.array([result[0] for result in results])
+        missing = sum(result[1] for result in results)
+        print("%.3f,%.4f,%.3f,%.3f,%.3f,%d,%d" % (weight, sub_unit, exact_dnl, np.median(dnl), dnl.max(),
+                                                  np.count_nonzero(dnl > DNL_LIMIT_LSB), missing), flush=True)
+    return 0
+
+
+def seed_study(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m newsar.model seeds",
+                                     description="Calibrated DNL and SNDR of finished model runs with other "
+                                                 "seeds of the noise generator.")
+    parser.add_argument("runs", nargs="+", help="folders of finished model runs, one corner and sample each")
+    parser.add_argument("--seeds", type=int, default=STUDY_SEEDS)
+    parser.add_argument("--target", type=float, default=STUDY_TARGET_LSB,
+                        help="worst DNL in LSB above which the study exits with 1")
+    options = parser.parse_args(argv)
+
+    print("run,sub_dac_cu,dnl_ideal_lsb,dnl_worst_lsb,dnl_median_lsb,above_limit,missing_codes,sndr_min_db,"
+          "worst_codes")
+    overall = []
+    for run in options.runs:
+        array, tracking, comparator, vref, temperature = read_block_results(run)
+        os.environ["SIGNOFF_TEMP"] = "%g" % temperature
+        dnl, sndr, missing, worst = [], [], 0, None
+        for seed in range(1, options.seeds + 1):
+            measured = measure_front_end(front_end(array, tracking, comparator, vref, seed))
+            dnl.append(measured.linearity.dnl_worst)
+            sndr.append(measured.dynamic.sndr_db)
+            missing += measured.linearity.missing + measured.linearity.unreached
+            if dnl[-1] >= max(dnl):
+                worst = worst_codes(measured.linearity)
+                ideal = measured.ideal.dnl_worst
+        dnl = np.array(dnl)
+        overall.extend(dnl)
+        print("%s,%.4f,%.3f,%.3f,%.3f,%d,%d,%.2f,%s" % (run, sub_dac_cu(array), ideal, dnl.max(), np.median(dnl),
+                                                       np.count_nonzero(dnl > DNL_LIMIT_LSB), missing, min(sndr),
+                                                       " ".join(str(code) for code in worst)), flush=True)
+    overall = np.array(overall)
+    print("worst DNL %.3f LSB over %d calibrations, %d above %.1f LSB"
+          % (overall.max(), overall.size, np.count_nonzero(overall > DNL_LIMIT_LSB), DNL_LIMIT_LSB))
+    return 0 if overall.max() <= options.target else 1
+
+
+STUDIES = {"sweep": sweep, "seeds": seed_study}
 
 
 if __name__ == "__main__":

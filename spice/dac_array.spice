@@ -111,7 +111,7 @@ xc7_01 top b7 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 * metal3 plate's substrate parasitic loads the large top-plate node instead
 * of the sub-DAC node that sets the bridge weight.
 xcb_1 sub top sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-xcb_2 sub top sky130_fd_pr__cap_mim_m3_1 w=1.79 l=1.79 $ trims the bridge to 1.34 Cu, so that the sub-DAC weighs about 1.015 Cu at tt with the extracted array and 3 fF of sub-node wiring
+xcb_2 sub top sky130_fd_pr__cap_mim_m3_1 w=2.015 l=2.015 $ trims the bridge to about 1.43 Cu, so that the sub-DAC weighs about 1.07 Cu at tt with the extracted array and 3 fF of sub-node wiring
 
 * SUB-DAC
 xs4_1 sub bs4 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16

@@ -141,9 +141,9 @@ def test_ideal_sub_dac_weight_comes_from_the_drawn_bridge():
     sides = [float(width) for width, length in re.findall(r"^xcb_\d+ sub top \S+ w=(\S+) l=(\S+)", netlist,
                                                           flags=re.MULTILINE)]
     assert tuple(sides) == model.BRIDGE_SIDES_UM
-    # 1 + (1.94 / 3.31)^2 Cu in series with 9.25 Cu, times eight units
-    assert model.BRIDGE_CU == pytest.approx(1.34352, abs=1e-5)
-    assert model.SUB_DAC_IDEAL_CU == pytest.approx(8 * 1.34352 / 10.59352, abs=1e-5)
+    # 1 + (2.165 / 3.31)^2 Cu in series with 9.25 Cu, times eight units
+    assert model.BRIDGE_CU == pytest.approx(1.42782, abs=1e-5)
+    assert model.SUB_DAC_IDEAL_CU == pytest.approx(8 * 1.42782 / 10.67782, abs=1e-5)
 
 
 @pytest.mark.parametrize("sub_dac_cu", [0.95, 1.08])
