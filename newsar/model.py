@@ -596,7 +596,11 @@ def arguments(argv):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] in STUDIES:
-        return STUDIES[argv[0]](argv[1:])
+        try:
+            return STUDIES[argv[0]](argv[1:])
+        except (MeasurementError, OSError) as failure:
+            print("model: %s" % failure, file=sys.stderr)
+            return 1
     options = arguments(argv)
     try:
         off = effects_off(options.without + [os.environ.get(WITHOUT_VARIABLE, "")])
@@ -695,13 +699,17 @@ def with_sub_dac(analog, weight_cu):
     """The same front end with its sub-DAC steps scaled to `weight_cu` main units."""
     array = extract.Array(steps_p=analog.steps_p, steps_n=analog.steps_n, top_capacitance_p=1.0,
                           top_capacitance_n=1.0)
-    scale = weight_cu / sub_dac_cu(array)
+    return scaled_sub_dac(analog, weight_cu / sub_dac_cu(array))
+
+
+def scaled_sub_dac(array, scale):
+    """Front end or array with its sub-DAC steps times `scale`."""
     steps = {}
     for name in ("steps_p", "steps_n"):
-        values = np.array(getattr(analog, name), dtype=float)
+        values = np.array(getattr(array, name), dtype=float)
         values[S4:] *= scale
         steps[name] = values
-    return dataclasses.replace(analog, **steps)
+    return dataclasses.replace(array, **steps)
 
 
 def calibrated_dnl(analog):
@@ -737,10 +745,11 @@ def sweep(argv):
     parser.add_argument("--run", help="folder of a finished model run whose block results are used, "
                                       "sub-DAC scaled; nominal capacitors if left out")
     parser.add_argument("--seeds", type=int, default=STUDY_SEEDS)
-    parser.add_argument("--noise-mv", type=float, default=0.30, help="comparator rms in conversion, nominal only")
-    parser.add_argument("--noise-cal-mv", type=float, default=0.20, help="comparator rms in calibration frames, "
+    # defaults from the tt model run of the 1.07 Cu bridge, sample 1
+    parser.add_argument("--noise-mv", type=float, default=0.27, help="comparator rms in conversion, nominal only")
+    parser.add_argument("--noise-cal-mv", type=float, default=0.18, help="comparator rms in calibration frames, "
                                                                          "nominal only")
-    parser.add_argument("--ktc-uv", type=float, default=45.0, help="sampled rms per side, nominal only")
+    parser.add_argument("--ktc-uv", type=float, default=42.0, help="sampled rms per side, nominal only")
     options = parser.parse_args(argv)
 
     if options.run:
@@ -777,6 +786,8 @@ def seed_study(argv):
     parser.add_argument("--seeds", type=int, default=STUDY_SEEDS)
     parser.add_argument("--target", type=float, default=STUDY_TARGET_LSB,
                         help="worst DNL in LSB above which the study exits with 1")
+    parser.add_argument("--sub-dac-scale", type=float, default=1.0,
+                        help="scale the extracted sub-DAC steps by this factor, for another bridge")
     options = parser.parse_args(argv)
 
     print("run,sub_dac_cu,dnl_ideal_lsb,dnl_worst_lsb,dnl_median_lsb,above_limit,missing_codes,sndr_min_db,"
@@ -785,6 +796,7 @@ def seed_study(argv):
     for run in options.runs:
         array, tracking, comparator, vref, temperature = read_block_results(run)
         os.environ["SIGNOFF_TEMP"] = "%g" % temperature
+        array = scaled_sub_dac(array, options.sub_dac_scale)
         dnl, sndr, missing, worst = [], [], 0, None
         for seed in range(1, options.seeds + 1):
             measured = measure_front_end(front_end(array, tracking, comparator, vref, seed))

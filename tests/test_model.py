@@ -411,3 +411,24 @@ def test_model_difference_gives_the_code_and_fine_differences(capsys):
 def test_model_difference_of_an_empty_dc_set_fails():
     with pytest.raises(MeasurementError, match="no DC input"):
         converter.model_difference(nominal_array(), 1.0, [])
+
+
+# SUB-DAC WEIGHT STUDY
+
+def test_scaled_sub_dac_lands_on_the_asked_weight():
+    analog = model.with_sub_dac(model.nominal_front_end(), 1.07)
+    array = extract.Array(analog.steps_p, analog.steps_n, 1.0, 1.0)
+    assert model.sub_dac_cu(array) == pytest.approx(1.07, rel=1e-12)
+    assert np.array_equal(analog.steps_p[:model.S4], model.nominal_front_end().steps_p[:model.S4])
+
+
+def test_exactly_stored_weights_give_the_ideal_grid():
+    analog = model.with_sub_dac(model.nominal_front_end(), 1.07)
+    exact = model.stored_exactly(model.Converter(analog.quiet(), calibrated=False))
+    dnl = spectrum.ramp_linearity(exact.codes(model.ramp_inputs())).dnl_worst
+    assert dnl == pytest.approx(model.ideal_linearity(analog).dnl_worst, abs=1e-9)
+
+
+def test_seed_study_stops_on_a_folder_without_block_results(tmp_path, capsys):
+    assert model.main(["seeds", str(tmp_path)]) == 1
+    assert "model:" in capsys.readouterr().err

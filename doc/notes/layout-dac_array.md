@@ -13,7 +13,7 @@ The main units sit on a grid of 7 rows by 15 columns at 5.06 um by 4.66 um. A gr
 - C7 takes the centre site. C4, C5 and C6 lie in the inner five rows, away from the empty sites. The odd counts (C2, C3, C4) each have units on the axes.
 - The edge rows and edge columns hold only C1.
 - The dummy ring runs around the whole array, the sub-DAC row included. Both plates of each dummy are on vss.
-- The sub-DAC row sits 5 um above the array. The bridge unit is over the centre column with its 1.79 um trim plate beside it, 3 um clear of its neighbours on both sides, with S4, S2, S1, Sx, Sta, Stb and Sq on both sides and a dummy of its own at each end. The bridge's metal3 plate is on the top plate, so a sub-DAC plate or line close to it or to the array's top row couples straight to the top plate, about eight times as strongly per femtofarad as through the bridge; with the first spacing (1.7 um, no gap at the bridge) S1's line alone added 0.22 fF and made S1 6 % heavy against S4/4.
+- The sub-DAC row sits 5 um above the array. The bridge unit is over the centre column with its 2.015 um trim plate beside it, 3 um clear of its neighbours on both sides, with S4, S2, S1, Sx, Sta, Stb and Sq on both sides and a dummy of its own at each end. The bridge's metal3 plate is on the top plate, so a sub-DAC plate or line close to it or to the array's top row couples straight to the top plate, about eight times as strongly per femtofarad as through the bridge; with the first spacing (1.7 um, no gap at the bridge) S1's line alone added 0.22 fF and made S1 6 % heavy against S4/4.
 - One substrate tap beside the dummy ring joins the vss loop on metal4, so the extracted plate-to-substrate capacitance meets vss rather than a floating node.
 
 The half-size units are drawn 2.235 um square, the nearest size on the 5 nm grid to the 2.234 um of the schematic. LVS accepts the difference.
@@ -30,7 +30,7 @@ Every port is labelled on metal in the top cell.
 
 ## Results
 
-From `signoff run signoff/dac_array.toml` on 2026-12-24 (SIGNOFF PASS: DRC, LVS, extraction, five rows and two planted faults, 14 s), on the extracted array.
+From `signoff run signoff/dac_array.toml` on 2026-12-24 (SIGNOFF PASS: DRC, LVS, extraction, five rows and two planted faults), on the extracted array. The last run was on commit 54587d9, with the 2.015 um trim plate; the capacitances below are from the array_caps bench of that run and did not change with the trim plate.
 
 | Figure | Value |
 |---|---|
@@ -61,20 +61,21 @@ The shares are held to the specification's 0.1 fF by the rows c4_share, c5_share
 | C5 - 4 C7 | -0.033 |
 | C6 - 2 C7 | -0.006 |
 
-The bridge bench runs on the extracted array with the schematic sub-node reset and adds its own estimated wire to the sub node. The row's figure is at 3 fF added; the others show how fast the weight falls with more wire.
+The bridge bench runs on the extracted array with the schematic sub-node reset and adds its own estimated wire to the sub node. The row's figure is at 3 fF added; the others show how fast the weight falls with more wire. The figures come from `signoff sim signoff/dac_array.toml bridge --corner tt,ss,ff --samples 8` on commit 54587d9 (2026-12-24).
 
 | sub_weight (Cu) | tt | ss | ff |
 |---|---|---|---|
-| nothing added | 1.027 | 1.034 | 1.021 |
-| 3 fF added (the row's figure) | 1.015 | 1.023 | 1.007 |
-| 6 fF added | 1.003 | 1.013 | 0.993 |
-| 12 fF added | 0.980 | 0.993 | 0.966 |
+| nothing added | 1.082 | 1.088 | 1.076 |
+| 3 fF added (the row's figure) | 1.069 | 1.077 | 1.061 |
+| 6 fF added | 1.057 | 1.066 | 1.047 |
+| 12 fF added | 1.032 | 1.045 | 1.019 |
+| 3 fF added, eight mismatch samples | 1.0665 to 1.0716 | 1.0740 to 1.0791 | 1.0586 to 1.0638 |
 
-The margin over 1.0 Cu at ff is 0.7 %. A larger bridge would buy margin, but near 1.04 Cu the ideal-array DNL peaks (see the note on the ideal-array DNL), so the trim plate is sized for about 1.015 Cu at tt.
+The mismatch samples scatter with a standard deviation of 0.0017 Cu at every corner, and the corners span 0.015 Cu. The trim plate is sized for 1.07 Cu at tt, the middle of the valley between two peaks of the calibrated DNL (see the note on the sub-DAC weight), and every corner and sample above stays inside the 1.05 to 1.085 Cu that the valley allows. With the first trim plate of 1.79 um the sub-DAC weighed 1.015, 1.023 and 1.007 Cu at tt, ss and ff, on one of the steep flanks.
 
 ## Planted faults
 
-`tests/faults/layout_c2_on_c3_line.patch` gives C2's bottom line the height of C3's, so the two lines run on top of each other. LVS catches it (b2 and b3 shorted). `tests/faults/bridge_trim_plate.patch` types the bridge's trim plate as 1.18 um in both the layout script and the schematic, so LVS still matches; the bridge row catches it, and in signoff/newsar.toml the model's missing-code row catches the same patch (51 to 64 missing codes at tt in a scratch run of 2026-12-24).
+`tests/faults/layout_c2_on_c3_line.patch` gives C2's bottom line the height of C3's, so the two lines run on top of each other. LVS catches it (b2 and b3 shorted). `tests/faults/bridge_trim_plate.patch` types the bridge's trim plate as 1.18 um in both the layout script and the schematic, so LVS still matches; the bridge row catches it (the `signoff run signoff/dac_array.toml` above). In signoff/newsar.toml the model's missing-code row catches the same patch (51 to 64 missing codes at tt in a scratch run of 2026-12-24, with the trim plate at 1.79 um; not rerun with the 2.015 um plate).
 
 ## Known gaps
 

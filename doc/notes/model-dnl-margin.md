@@ -47,3 +47,5 @@ The repeated decision does not make the stored sub unit better, so it was not ca
 ## Status
 
 Unmet, with 0.821 LSB in the CI runs of commits df33371 and 7b91e62 and 0.605 LSB as the best CI figure (commit 256a6f7), and listed in signoff/pending under newsar:spec:model_dnl with its three attempts. Analysis: the grid of the conversion takes 0.33 to 0.47 LSB of the 0.7 LSB, and the stored sub unit, from two sub-DAC frames, scatters with a standard deviation of about 1.1 % at ss and 1.8 % at ff from the frame grid, kT/C and comparator noise. Less noise in the measurement frames needs more quiet capacitance than the comparator's 4 ns at ss, -40 C allows (attempts one and two), and averaging needs frames that the 160-cycle start-up does not have (attempt three). What would move the row is a change of the specification's budgets, a longer start-up or a twelfth comparison, neither of which this design may take.
+
+The bridge has since moved from about 1.015 Cu to about 1.07 Cu at tt (see the note on the sub-DAC weight and the calibrated DNL). In the twelve-sample run of that change the row was missed at ss sample 1 (0.705 LSB) and ff sample 3 (1.297 LSB), and a study of twenty noise seeds a sample put 6 of 240 calibrations above 0.7 LSB, against 19 with the old weight on the same block results.

@@ -5,7 +5,7 @@ The model's front end is built from six effects. Each is one function in newsar/
 | Effect | Function | Taken from | Value when off |
 |---|---|---|---|
 | capacitor_errors | `capacitor_errors` | step of each of the 14 capacitors per side, from the weight transients with mismatch | the controller's ratios (46, 25, 13, 7, 4, 2, 1 units and the sub-DAC at 4, 2, 1, 1, 0.5, 0.5, 0.25 sub units) on the mean main unit and the extracted sub-DAC weight, both sides alike |
-| bridge_parasitic | `bridge_parasitic` | sub-DAC weight through the bridge, against the mean main unit of both arrays | every sub-DAC step scaled so that the sub-DAC weighs 1.0146 Cu |
+| bridge_parasitic | `bridge_parasitic` | sub-DAC weight through the bridge, against the mean main unit of both arrays | every sub-DAC step scaled so that the sub-DAC weighs 1.0697 Cu |
 | ktc | `ktc` | top-plate capacitance and temperature | no sampled noise |
 | sampling_distortion | `sampling_distortion` | tracking time constants and the held-error fit of the tracking transient | ideal tracking and no held error |
 | comparator_noise | `comparator_noise` | .noise of the preamplifier, conversion and quiet settings (an estimate) | no comparator noise |
@@ -15,9 +15,9 @@ Whatever the mismatch runs give beyond the ideal ratios counts as a capacitor er
 
 ## Sub-DAC weight without parasitics
 
-The bridge is one unit plate (3.16 um) and one plate of 1.79 um. With the PDK's growth of 0.15 um on each drawn side it is 1 + (1.94 / 3.31)^2 = 1.3435 Cu. In series with the 9.25 Cu of the sub-DAC capacitors at the controller's ratios, the eight-unit sub-DAC then weighs 8 x 1.3435 / 10.5935 = 1.0146 Cu on the top plate. This is the weight that bridge_parasitic sets when it is off, and a pytest case checks it against the bridge in the array netlist.
+The bridge is one unit plate (3.16 um) and one plate of 2.015 um. With the PDK's growth of 0.15 um on each drawn side it is 1 + (2.165 / 3.31)^2 = 1.4278 Cu. In series with the 9.25 Cu of the sub-DAC capacitors at the controller's ratios, the eight-unit sub-DAC then weighs 8 x 1.4278 / 10.6778 = 1.0697 Cu on the top plate. This is the weight that bridge_parasitic sets when it is off, and a pytest case checks it against the bridge in the array netlist.
 
-In the tt run below, the extracted sub-DAC weighed 1.0151 to 1.0172 Cu over the four samples, slightly above the weight without parasitics. So the extracted parasitics at this corner move the sub-DAC weight by less than 0.3 %, and switching bridge_parasitic off hardly changes a figure.
+In the tt run below, made with the earlier trim plate of 1.79 um (1.0146 Cu without parasitics), the extracted sub-DAC weighed 1.0151 to 1.0172 Cu over the four samples, slightly above the weight without parasitics. So the extracted parasitics at this corner move the sub-DAC weight by less than 0.3 %, and switching bridge_parasitic off hardly changed a figure. With the 2.015 um plate the tt samples gave 1.0689 to 1.0713 Cu (`signoff sim signoff/newsar.toml model --corner tt,ss,ff -j 2`, commit 54587d9). The table of figures below was not rerun with that plate.
 
 ## Switching effects off
 
