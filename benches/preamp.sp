@@ -12,6 +12,7 @@ vcm cm 0 {cm}
 vdiff drivep cm 0 ac 1
 rdrivep drivep inp 50
 rdriven cm inn 50
+iload outn outp dc 0 ac 0                  ; differential test current into the outputs
 xtopp inp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   ; top plate, about 2 pF
 xtopn inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -72,6 +73,48 @@ while k < 11
   let k = k + 1
 end
 
+* NET LOAD CONDUCTANCE
+* The net differential conductance of one output, g_net, is found by driving 1 uA into outp and out of
+* outn with the input held, g_net = 2 uA / (v(outp) - v(outn)). The transconductance of the bleed half gated
+* by the other output is the only negative term on the node, so g_net + gm_cross is the sum of the positive
+* conductances there. The margin is g_net / (g_net + gm_cross), taken with the larger of the two cross
+* halves, at both ends of the common-mode range. At zero the stage latches.
+let margin_min = 1e9
+let gnet_us = vector(2)
+let margin = vector(2)
+alter vdiff ac = 0
+alter iload ac = 1e-6
+let j = 0
+foreach level 0.4 0.9
+  alter vcm dc = $level
+  op
+  let cross_p = @m.xpre.xbleedpn.msky130_fd_pr__nfet_01v8[gm]
+  let cross_n = @m.xpre.xbleednp.msky130_fd_pr__nfet_01v8[gm]
+  set cross = "$&cross_p"
+  if cross_n > cross_p
+    set cross = "$&cross_n"
+  end
+  destroy op1
+  setplot const
+  ac lin 1 1e3 1e3
+  let gnet = 2e-6 / mag(v(outp) - v(outn))
+  set gnet = "$&gnet"
+  destroy ac1
+  setplot const
+  let gnet_us[j] = $gnet * 1e6
+  let margin[j] = $gnet / ($gnet + $cross)
+  if margin[j] < margin_min
+    let margin_min = margin[j]
+  end
+  let j = j + 1
+end
+alter iload ac = 0
+alter vdiff ac = 1
+let gnet_us_cm04 = gnet_us[0]
+let gnet_us_cm09 = gnet_us[1]
+let margin_cm04 = margin[0]
+let margin_cm09 = margin[1]
+
 * tail current at 0.9 V against 0.6 V
 alter vcm dc = 0.9
 op
@@ -123,6 +166,12 @@ let trim_range_mv = 1e3 * min(offset[0], -offset[63])
 let offset32_mv = 1e3 * offset[32]
 
 echo "gain_min = $&gain_min"
+echo "net_g_us_cm04 = $&gnet_us_cm04"
+echo "net_g_us_cm09 = $&gnet_us_cm09"
+echo "load_margin_cm04 = $&margin_cm04"
+echo "load_margin_cm09 = $&margin_cm09"
+echo "load_margin_min = $&margin_min"
+echo "note: load_margin is g_net / (g_net + gm of the stronger cross-gated bleed half), the net over the sum of the positive conductances on an output"
 echo "tail_ratio = $&tail_ratio"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_range_mv = $&trim_range_mv"
