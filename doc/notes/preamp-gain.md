@@ -12,7 +12,7 @@ The loads are not the limit. The cross-coupled bleed halves cancel their own tra
 
 ## Load margin as built
 
-The preamp bench now prints the net differential conductance of an output (g_net, from a differential test current with the input held) and the margin g_net / (g_net + gm_cross), where gm_cross is the transconductance of the stronger cross-gated bleed half, the only negative term on the node. At ss and -40 C the stage as built gives g_net = 17.4 uS and a margin of 0.170 at 0.4 V, and g_net = 10.8 uS and a margin of 0.138 at 0.9 V (`signoff sim signoff/newsar.toml preamp --corner ss --at temp=-40 --out build/runs/pb1`, commit b940134's parent with the new bench). The plan asks for at least 0.3, so the present loads miss the margin row as well as the gain row. Any gain taken from the halves would lower the margin further.
+The preamp bench now prints the net differential conductance of an output (g_net, from a differential test current with the input held) and the margin g_net / (g_net + gm_cross), where gm_cross is the transconductance of the stronger cross-gated bleed half, the only negative term on the node. At ss and -40 C the stage as built gives g_net = 17.4 uS and a margin of 0.170 at 0.4 V, and g_net = 10.8 uS and a margin of 0.138 at 0.9 V (`signoff sim signoff/newsar.toml preamp --corner ss --at temp=-40 --out build/runs/pb1`, commit b940134's parent with the new bench). The plan asks for at least 0.3, so the present loads miss the margin row as well as the gain row. In the four mismatch samples of the row the margin falls to 0.048, 0.055, 0.064 and 0.085, and g_net at 0.9 V to 6.6 to 8.2 uS (`signoff sim signoff/newsar.toml preamp --corner ss -j 2 --out build/runs/pre_ss`, 2026-12-24, commit 2fd61c9). Any gain taken from the halves would lower the margin further.
 
 ## Attempts
 
@@ -36,6 +36,34 @@ The next three cascoded the pair and replaced the cross-gated halves with bleed 
 
 With the second change comparator_noise fell to 0.191, 0.149 and 0.296 mV at tt, ss and ff in conversion and to 0.134, 0.103 and 0.202 mV in the quiet setting (`signoff sim signoff/newsar.toml comparator_noise --corner tt,ss,ff -j 2 --out build/runs/noise2`), against 0.22 and 0.38 mV (ss, ff) in conversion as built. None of the three was kept, because each breaks comparator_resolve (note on the preamp with common-mode-sensed bleeds).
 
+The attempts in the next table, on 2026-12-24, tried the levers that remained. Each was run in scratch ngspice decks built from the corner headers that signoff writes, with the preamp bench less its trim sweep, at tt, ss and ff and both temperature ends, and with the comparator bench as it stands where a version reached the gain.
+
+| Change | Smallest gain, ff, 85 C, 0.4 V | Other figures |
+|---|---|---|
+| pair 24 um and 48 um by 0.35 um, wells at vdda | 4.30 and 3.85 | at 0.9 V the gain rises from 7.42 to 7.92 and 8.28, but the wider pair lowers the tail node from 0.84 to 0.80 and 0.76 V at 0.4 V, and gds rises from 32 to 43 and 58 uS |
+| pair 12, 24 and 48 um with the wells at the tail node | 1.24, 0.81 and 0.49 | the tail node falls to 0.72, 0.67 and 0.64 V and the pair leaves saturation |
+| cascode 12 um by 0.35 um carrying the whole side current, halves as built, gate held 0.5 to 0.75 V below the tail node by a voltage source (a bound, not a circuit) | 4.31 (0.7 V below the tail) | at the same drop ss, -40 C and 0.4 V gave 2.08, so no one drop serves both corners |
+| cascode 24 um by 0.35 um, an 8 um by 1 um nbias sink on each pair drain, halves 3.5 um by 0.35 um, gate one 4 um by 1 um pfet_01v8_lvt diode below the tail node | 7.71 | at ss, -40 C and 0.9 V the fixed sinks took the whole side current, the outputs fell to 0.05 V, the gain was 5.37 at 0.9 V and 76 at 0.85 V, next to latching, and sinks of 3 to 5 um kept ss but gave 4.13 to 5.08 at ff |
+| as above with the sinks mirrored from a replica of the tail and pair, cascode 36 um, three load variants | 5.86, 6.35 and 6.73 | margin 0.325 to 0.386 at ss, -40 C, but the comparator bench failed at ss in each (note on the cascoded preamp with drain sinks) |
+
+The wells stay at vdda, which is already the connection that gives the most room at 0.4 V. A wider pair helps only near 0.9 V. The cascode reaches the gain only when part of the side current leaves at the pair drains, and that is what breaks the comparator.
+
 ## Status
 
-Open, with 5.81 as the best figure that keeps every comparator row. The gain of 6 at ff, 85 C and 0.4 V needs a cascode, and the cascode needs about 0.4 V of drain room for two devices in moderate inversion (Vdsat about 0.19 V each at 19 uA), where the pair leaves 0.27 to 0.29 V. The room grows only if the outputs sit lower when hot, while the latch at ss and -40 C needs them at about 0.665 V or more and stiff against its kickback. The remaining steps are a cascode whose loads keep the high-frequency common-mode conductance of the bleed halves without their negative differential term, or a lower output common mode together with a latch that resolves from it at ss and -40 C.
+Open. The preamp is kept as built, so the comparator and converter rows hold. The best figure as built is 4.48 at ff, 85 C and 0.4 V (the bench run below). The best figure that keeps every comparator row is 5.81 (the second attempt). Scratch versions reached 6.35 to 10.06 with a cascode, and each failed comparator_resolve at ss.
+
+| Corner | Smallest gain, -40 C | Smallest gain, 85 C | Margin, -40 C |
+|---|---|---|---|
+| tt | 7.12 | 5.69 | 0.149 |
+| ss | 7.84 | 6.64 | 0.138 |
+| ff | 6.33 | 4.48 | 0.161 |
+
+These come from `signoff sim signoff/newsar.toml preamp --corner tt,ss,ff -j 2 --out build/runs/pre_base` on 2026-12-24, at commit 2fd61c9 (the merge of main into this branch).
+
+The gain of 6 at ff, 85 C and 0.4 V and the margin of 0.3 at ss and -40 C pull against each other and against the latch.
+
+- The gain needs a cascode, and the cascode needs about 0.1 V more drain room at ff, 85 C and 0.4 V than the pair leaves. The room comes only from lower outputs or from less current in the cascode.
+- The margin needs the cross-gated halves at about a third of their present transconductance or less, so they must carry less current or run in stronger inversion. Less current lowers the output common mode at ss and -40 C, and stronger inversion raises it at ff and 85 C.
+- The latch needs the outputs at about 0.665 V at ss and -40 C, stiff against its kickback, and the preamp must recover from the common-mode return within the two sampling cycles.
+
+A wider latch is no way out, because it kicks harder (note on the cascoded preamp with drain sinks). The next step would keep the common-mode conductance of the halves from a device that has no differential transconductance at all, such as sinks gated from a fast common-mode sense, together with the replica-mirrored drain sinks and a cascode bias that does not load the tail node. The common-mode-sensed bleeds tried so far were too slow (note on the preamp with common-mode-sensed bleeds).
