@@ -12,7 +12,7 @@ The loads are not the limit. The cross-coupled bleed halves cancel their own tra
 
 ## Load margin as built
 
-The preamp bench now prints the net differential conductance of an output (g_net, from a differential test current with the input held) and the margin g_net / (g_net + gm_cross), where gm_cross is the transconductance of the stronger cross-gated bleed half, the only negative term on the node. At ss and -40 C the stage as built gives g_net = 17.4 uS and a margin of 0.170 at 0.4 V, and g_net = 10.8 uS and a margin of 0.138 at 0.9 V (`signoff sim signoff/newsar.toml preamp --corner ss --at temp=-40 --out build/runs/pb1`, commit b940134's parent with the new bench). The plan asks for at least 0.3, so the present loads miss the margin row as well as the gain row. In the four mismatch samples of the row the margin falls to 0.048, 0.055, 0.064 and 0.085, and g_net at 0.9 V to 6.6 to 8.2 uS (`signoff sim signoff/newsar.toml preamp --corner ss -j 2 --out build/runs/pre_ss`, 2026-12-24, commit 2fd61c9). Any gain taken from the halves would lower the margin further.
+The preamp bench now prints the net differential conductance of an output (g_net, from a differential test current with the input held) and the margin g_net / (g_net + gm_cross), where gm_cross is the transconductance of the stronger cross-gated bleed half, the only negative term on the node. At ss and -40 C the stage as built gives g_net = 17.4 uS and a margin of 0.170 at 0.4 V, and g_net = 10.8 uS and a margin of 0.138 at 0.9 V (`signoff sim signoff/newsar.toml preamp --corner ss --at temp=-40 --out build/runs/pb1`, commit b940134's parent with the new bench). The plan asks for at least 0.3, so the present loads miss the margin row as well as the gain row. In the four mismatch samples of the row the margin falls to 0.048, 0.055, 0.064 and 0.085, and g_net at 0.9 V to 6.5 to 8.2 uS (`signoff sim signoff/newsar.toml preamp --corner ss -j 2 --out build/runs/pre_ss`, 2026-12-24, commit 2fd61c9). Any gain taken from the halves would lower the margin further.
 
 ## Attempts
 
