@@ -100,6 +100,21 @@ A third check took the noise out of the calibration frames, on the same samples 
 
 So the noise of the calibration frames makes the tail, and without it the frame grid and the uncalibrated C4 to C6 leave at most 0.67 LSB. At ff sample 3 the stored C1 has a standard deviation of 0.23 LSB over 200 seeds, C2 0.13 LSB and C3 0.09 LSB, because each is measured once against the stored weights below it. One or two frame steps in the wrong direction are enough to add a cut piece of the grid to a code, as in the nominal seed 14 above. More sub-DAC frames or a calibrated C4 do not reach these errors. Repeating the C3, C2 and C1 frames would, but they take 82 edges, against 6 left under the 160-cycle limit and about 38 that shorter frames would free.
 
+## With the top-plate charge in the model
+
+The runs above were made before the model took each step from the charge curve of its own top plate (note on top-plate charge). The same bench on the merged tree (`signoff sim signoff/newsar.toml model --corner tt,ss,ff -j 2 --out build/runs/model`, commit fecdce9, 2026-12-24) gave:
+
+| Sample | tt DNL (LSB) | ss DNL (LSB) | ff DNL (LSB) | tt SNDR (dB) | ss SNDR (dB) | ff SNDR (dB) |
+|---|---|---|---|---|---|---|
+| 1 | 0.664 | 0.700 | 0.744 | 58.03 | 58.86 | 56.88 |
+| 2 | 0.485 | 0.450 | 0.592 | 58.31 | 59.24 | 57.79 |
+| 3 | 0.490 | 0.466 | 0.486 | 58.13 | 59.05 | 57.49 |
+| 4 | 0.462 | 0.477 | 0.514 | 57.96 | 59.12 | 57.89 |
+
+The sub-DAC came out at 1.062 to 1.065 Cu at ff, 1.066 to 1.068 Cu at tt and 1.069 to 1.072 Cu at ss. `make model-seeds` on that run gave a worst DNL of 0.860 LSB over 240 calibrations (ss sample 3), with 12 above 0.7 LSB and no missing code. The worst of 20 seeds was 0.70 to 0.74 LSB at ff, 0.49 to 0.86 LSB at ss and 0.70 to 0.81 LSB at tt, and the medians 0.45 to 0.60 LSB.
+
+The curve of the top plates adds to the tail. With the effect switched off on the same block results and seeds, ff sample 1, tt sample 1 and ss sample 3 gave 0.669, 0.676 and 0.576 LSB at worst and none above 0.7 LSB (scratch script over `model.front_end(..., without=("top_plate_charge",))`). Most of the curve comes from the pfet dummy of the calibration switch, whose gate sits at ground through every conversion, so its channel forms as the top plate rises past the threshold (12 fF of the 19 fF between 0.4 and 0.9 V at tt sample 1, from the charge deck with and without it). We tried the calibration switch without that dummy at ff (`signoff sim signoff/newsar.toml model --corner ff -j 2`, then `make model-seeds`, on a working copy of commit fecdce9). The stored C1 then agreed with its step within 0.15 LSB, and the INL fell from 1.35 to 1.07 LSB at sample 1, but the count above 0.7 LSB stayed at 6 of 80 and the worst was 1.306 LSB (ff sample 3, a sub unit stored 6 % high). The dummy was kept.
+
 ## Status
 
-model_dnl stays unmet with the bridge at 1.07 Cu (1.297 LSB at ff sample 3 in the twelve-sample run above). The bridge change is kept because it lowers the count of calibrations above 0.7 LSB from 19 to 6 of 240 against the 1.79 um plate on the same block results.
+model_dnl stays unmet with the bridge at 1.07 Cu (0.744 LSB at ff sample 1 in the merged run above, 1.297 LSB at ff sample 3 before the merge). The bridge change is kept because it lowers the count of calibrations above 0.7 LSB from 19 to 6 of 240 against the 1.79 um plate on the same block results (seed study before the merge). After the merge the count is 12 of 240 and the worst 0.860 LSB, against the study's target of 0.6 LSB. With the calibration frames free of noise the worst is still 0.673 LSB (table above), so the target needs more than the bridge and the frame order: less noise in the measurement frames or frames that the 160-cycle start-up does not have.
