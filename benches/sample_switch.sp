@@ -99,7 +99,8 @@ xloadcal vcm loadcal off offb vdda 0 cal_switch
 .control
 set num_threads=1
 save topp topn inp inn on onb charge vdds vvdds#branch vdeltaup#branch vdeltadown#branch vloadin#branch vloadcal#branch
-save xswp.gate xswp.upper xswp.control xswp.boost xswp.bottom xswp.follow xswp.start xswp.off xswp.rest xswn.gate xswn.upper xswn.control xswn.boost xswn.bottom xswn.follow xswn.start xswn.off xswn.rest
+save xswp.gate xswp.upper xswp.control xswp.boost xswp.bottom xswp.follow xswp.start xswp.off xswp.rest xswp.held xswp.hold xswp.slow xswp.fast xswp.drop
+save xswn.gate xswn.upper xswn.control xswn.boost xswn.bottom xswn.follow xswn.start xswn.off xswn.rest xswn.held xswn.hold xswn.slow xswn.fast xswn.drop
 tran 0.1n 1050n 0 0.1n
 linearize
 let step = 0.1n
@@ -165,7 +166,7 @@ foreach side p n
   let oxide = larger(oxide, abs(v(xsw{$side}.gate) - v(vdds)))
   let oxide = larger(oxide, abs(v(in{$side}) - v(onb)))
   let oxide = larger(oxide, abs(v(in{$side}) - v(xsw{$side}.upper)))
-  let oxide = larger(oxide, abs(v(xsw{$side}.off) - v(onb)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.off) - v(xsw{$side}.drop)))
   let oxide = larger(oxide, abs(v(xsw{$side}.off) - v(vdds)))
   let oxide = larger(oxide, abs(v(on) - v(xsw{$side}.start)))
   let oxide = larger(oxide, abs(v(on) - v(top{$side})))
@@ -174,6 +175,22 @@ foreach side p n
   let oxide = larger(oxide, abs(v(xsw{$side}.rest) - v(vdds)))
   let oxide = larger(oxide, abs(v(xsw{$side}.start) - v(vdds)))
   let oxide = larger(oxide, abs(v(xsw{$side}.upper) - v(vdds)))
+  let oxide = larger(oxide, abs(v(onb) - v(xsw{$side}.rest)))
+  let oxide = larger(oxide, abs(v(onb) - v(xsw{$side}.bottom)))
+  let oxide = larger(oxide, abs(v(onb) - v(vdds)))
+  let oxide = larger(oxide, abs(v(on) - v(xsw{$side}.rest)))
+  let oxide = larger(oxide, abs(v(on) - v(xsw{$side}.held)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.hold) - v(xsw{$side}.held)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.hold)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.drop)))
+  let oxide = larger(oxide, abs(v(onb) - v(xsw{$side}.slow)))
+  let oxide = larger(oxide, abs(v(onb) - v(xsw{$side}.fast)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.slow)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.slow) - v(vdds)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.slow) - v(xsw{$side}.hold)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.fast)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.fast) - v(vdds)))
+  let oxide = larger(oxide, abs(v(xsw{$side}.fast) - v(xsw{$side}.drop)))
 end
 let oxide_max_v = vecmax(oxide)
 echo "oxide_max_v = $&oxide_max_v"
@@ -181,6 +198,17 @@ echo "oxide_max_v = $&oxide_max_v"
 let supply = v(vdds)
 let oxide_ratio = oxide_max_v / vecmax(supply)
 echo "oxide_ratio = $&oxide_ratio"
+
+* PHASE NETS
+* The same measure for on, onb and charge against either rail. These come
+* from clock_gen, and an overshoot there sets a floor under oxide_ratio.
+let phase = 0 * time
+foreach net on onb charge
+  let phase = larger(phase, abs(v({$net})))
+  let phase = larger(phase, abs(v(vdds) - v({$net})))
+end
+let phase_ratio = vecmax(phase) / vecmax(supply)
+echo "phase_ratio = $&phase_ratio"
 
 * RON
 let window = 5500

@@ -19,8 +19,17 @@ Each was run on 2026-12-24 with the sample switch bench at the crossing (`signof
 | refill device pfet_01v8, 1 um by 0.15 um | -79.9 dBFS | -83.5 dBFS | 1.084 (ss, 85 C) |
 | refill device pfet_01v8, 2 um by 0.15 um | -78.8 dBFS | -83.2 dBFS | 1.073 (ss, 85 C) |
 
-The last change was taken into the design and run in CI on a clean clone of commit a779bf4 (2026-12-24). The sampling rows held, but the model's DNL after calibration reached 0.720 LSB at ff sample 2 against 0.7. A device of another kind changes the order in which ngspice draws the mismatch of every later instance, so each mismatch sample of the model saw new capacitors and a new comparator, and this new draw showed how thin the DNL margin is (see the note on the thin margin of the model DNL). The refill device went back to the lvt pfet.
+The 2 um device was taken into the design and run in CI on a clean clone of commit a779bf4 (2026-12-24). The sampling rows held, but the model's DNL after calibration reached 0.720 LSB at ff sample 2 against 0.7. A device of another kind changes the order in which ngspice draws the mismatch of every later instance, so each mismatch sample of the model saw new capacitors and a new comparator, and this new draw showed how thin the DNL margin is (see the note on the thin margin of the model DNL). The refill device went back to the lvt pfet.
+
+## Fix
+
+The refill device is now the standard-vt pfet_01v8 at 1/0.15 um, together with the new bootstrap sequence of the note on oxide voltage above vdda. That sequence takes the boost node's overshoot at the track edge out of the oxide figure, so the standard-vt device no longer raises it.
+
+| Run (2026-12-24) | HD3 at ff_hot_low | HD3 at ss, -40 / 85 C | oxide_ratio at ss |
+|---|---|---|---|
+| `signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_a1_cross` | -79.3 dBFS | | 1.036 at the crossing |
+| `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/sw_a1` | | -71.3 / -71.1 dBFS | 1.040 |
 
 ## Status
 
-Unmet at the crossing, listed in signoff/pending with its three attempts and a best figure of -79.9 dBFS (the 1 um standard-vt device). The model DNL has since been shown out of reach of this design for reasons of its own (note on the thin margin of the model DNL), so the mismatch draws no longer hold the standard-vt device back; the oxide row does. Each attempt that cures the leakage raises the largest oxide ratio at ss above the 1.068 of the design as built (1.073 and 1.084), and that row is already missed and binding. The bench's 750 ns of tracking is the case that shows the leak: the converter tracks for two cycles and refills the capacitor at every hold, and its sampling HD3 is judged at ss, where it is met.
+Met at the crossing (-79.3 dBFS against -63 dBFS), with sampling_hd3 met at ss at both temperature ends. The cell now holds more devices than the one that moved the model's mismatch draws, so every mismatch sample of the model draws anew, and the model rows have to be read again in the next whole run.

@@ -15,7 +15,7 @@ A 130 fF cap_mim_m3_1 boost capacitor (8 x 8 um) is charged to vdda while the ga
 - every pfet on the boost node sits in a well tied to that node,
 - the control node of the top pfet follows the capacitor bottom while tracking and the boost node while holding.
 
-Three phases drive the gate. on and onb come from clock_gen as before. The new phase charge grounds the capacitor bottom during hold. It falls straight from sample, ahead of on, and rises only after on has fallen through a slow inverter pair (about 0.3 ns after onb), because a capacitor bottom grounded while xin still conducts would pull the input pin toward ground. A 2 x 2 um MIM from onb to the control node turns the top pfet off the moment the hold starts (see the turn-off note).
+Three phases drive the gate. on and onb come from clock_gen as before. The new phase charge grounds the capacitor bottom during hold. It falls straight from sample, ahead of on, and rises only after on has fallen through a slow inverter pair (about 0.3 ns after onb), because a capacitor bottom grounded while xin still conducts would pull the input pin toward ground. A 1.5 x 1.5 um MIM from onb to the control node turns the top pfet off the moment the hold starts (see the turn-off note). Inside the cell, onb through two slowed inverters holds the capacitor bottom for about 0.3 ns after on rises, until the upper node has risen, and onb through two more drives the gate pull-down with a slow falling edge (see the note on oxide voltage above vdda).
 
 The nfet dummy keeps a plain onb drive. It cannot match the boosted channel charge, because its channel only forms where the top plate is below vdda minus a threshold. The charge it leaves behind appears as a common-mode shift near -0.3 mV and a gain error of about 0.04 %, both well inside the sampled-error budget, so we did not give the dummy its own boost.
 
@@ -71,6 +71,6 @@ From the CI run of 2026-12-24 on a clean clone of commit 16c7e6a (`signoff run s
 
 HD3 meets -63 dBFS with 8 to 15 dB of margin at these corners, and the held error stays inside the 1 mV budget. The input gate loads each top plate with about 6 fF. The 8 um calibration gate reads 34 fF at -40 C and 27 C and 65 to 67 fF at 85 C, where most of the figure is the forward current of its pfet's drain junction at the top of the bench's ramp (see the note on calibration gate settling). The first cut's two gates loaded each top plate with more than the 50 fF then allowed for all of Cp. The boost power does not include the three gates added to clock_gen.
 
-The largest oxide voltage exceeds vdda by 0.09 to 0.13 V for a few tens of picoseconds at the phase edges. That is open and described in the oxide note.
+In this run the largest oxide voltage exceeded vdda by 0.09 to 0.13 V for a few tens of picoseconds at the phase edges. The bootstrap sequence has changed since, and the oxide note gives the figures of the present cell.
 
 At power-up the first sample is a calibration frame. The input gate stays below 1 mV while the empty boost capacitor charges, and the calibration sample is not disturbed.

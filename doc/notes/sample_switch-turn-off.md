@@ -16,3 +16,5 @@ Between the hold edge and the charge phase the capacitor floats. The follow pair
 - The gate pull-down device on onb is 0.5 um, because its channel charge pushed the gate 0.11 V below ground as onb fell.
 
 With these the capacitor bottom stays above -0.1 V at every edge and the boost node is back at vdda within one 9.62 ns hold at every corner.
+
+The later bootstrap sequence of the note on oxide voltage above vdda makes the kick 1.5 x 1.5 um, raises control with a 1/0.35 um pfet, and drives the gate pull-down from onb through two inverters.
