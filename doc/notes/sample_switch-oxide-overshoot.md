@@ -68,15 +68,15 @@ Earlier on 2026-12-24, with the lvt refill device and the bench then in use, we 
 
 At every corner oxide_ratio is now at or below phase_ratio, so what is left comes from the phase nets of clock_gen. In the same runs we clipped on, onb and charge to the rails and recomputed the pairs from the written nodes, which is an estimate and not a simulation. The cell's own nodes then reach 1.018 to 1.024 of vdda at ss and ff, from the edges of on and onb coupling into the small inverter nodes, rest and the bottom. The bench's 0.1 ns grid also lands beside some peaks. The written waveforms show up to 0.011 more than the grid (ff, 85 C), so the grid figure is not a bound on the true peak.
 
-The converter still converts with the new cell. `make cosim array-gds`, then `signoff sim signoff/newsar.toml converter --corner ss --samples 0 -j 2 --out build/runs/conv_ss` (2026-12-24, extracted arrays, no mismatch samples) gave these rows at ss.
+The converter still converts with the new cell. After `make cosim array-gds` we ran `signoff sim signoff/newsar.toml converter --corner ss --samples 0 -j 2 --out build/runs/conv_ss`, and the same at ff (build/runs/conv_ff) and tt (build/runs/conv_tt), on 2026-12-24 with the extracted arrays and no mismatch samples.
 
-| Row | Figure | Limit |
-|---|---|---|
-| dc_accuracy | 0.31 LSB | at most 2 |
-| model_agreement | 1 LSB | at most 1 |
-| model_fine_agreement | 0.42 LSB | at most 0.5 |
-| power | 0.089 mW | at most 1.2 |
-| conversion_10msps | 0.57 LSB | at most 2 |
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| dc_accuracy | 0.27 LSB | 0.31 LSB | 0.72 LSB | at most 2 |
+| model_agreement | 0 LSB | 1 LSB | 1 LSB | at most 1 |
+| model_fine_agreement | 0.25 LSB | 0.42 LSB | 0.14 LSB | at most 0.5 |
+| power | 0.126 mW | 0.089 mW | 0.184 mW | at most 1.2 (tt) |
+| conversion_10msps | 0.27 LSB | 0.57 LSB | 1.38 LSB | at most 2 |
 
 The boost power rose from about 1 to 4 uW for both gates, mostly the MIM loads of the new inverters, against an analog budget of 1.2 mW.
 
