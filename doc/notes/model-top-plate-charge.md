@@ -26,3 +26,22 @@ The same decks without the preamplifier gave 452.96 and 451.84 mV at 0 and 0.95 
 - The model keeps each plate's own voltage and lowers a capacitor by the charge of its step at 0.9 V, taken from that plate's curve at the voltage where the step happens. The effect is named top_plate_charge and can be switched off.
 - The agreement runs the model with every effect but the noise, so the held error of the sampling switches and the comparator offset take part.
 - The fine code was compared with the middle of the transistor code, which carries up to half an LSB of the transistor's own rounding. Both fine codes are now built the same way: the code bias at its reset value, the weights of the first ten decisions, and the residual before the eleventh decision in code LSB. The transistor's decisions are read from which top plate fell, and its weights from the registers that the co-simulation prints. The comparator offset drops out of both, as the calibration removes it.
+
+## Results
+
+| Run | Corner | model_diff_lsb | model_diff_fine_lsb |
+|---|---|---|---|
+| CI run of commit 115f9a6, before the fix | tt | 1 | 1.04 |
+| converter bench, working tree of commit 9929a82 | tt | 0 | 0.248 |
+| converter bench, commit fecdce9 (bridge for 1.07 Cu) | ff | 1 | 0.296 |
+| converter bench, commit 26daa17 merged with main (new sample switch) | tt | 0 | 0.25 |
+| the same | ss | 1 | 0.42 |
+| the same | ff | 1 | 0.14 |
+
+Each run is `signoff sim signoff/newsar.toml converter --corner CORNER --samples 0 -j 2` on 2026-12-24. The fine difference now has no trend with the input.
+
+The rounded codes still differ by 1 LSB at ss and ff. There the fine codes agree within 0.1 LSB on the input that differs (+0.33 V at ff: 688.60 on transistors, 688.67 in the model), and the code bias does not. The transistors decode 0.60 to 0.68 LSB of comparator offset in the offset frames at ff, where the model's preamplifier, biased at one point with the latch in reset, has 4 uV (offset deck of the fecdce9 run at ff). That offset comes from the comparator's dynamic behaviour in the frames, which the model does not hold. It is common to every code, so it moves the rounded codes but not the fine difference.
+
+## Status
+
+model_fine_agreement is met at every corner in the runs above, and model_agreement stays at or within its limit of 1 LSB. A model of the comparator's offset in the offset frames would give the rounded codes margin as well.
