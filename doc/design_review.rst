@@ -3,12 +3,16 @@ Design review
 
 Cases R1 to R9 come from the design review of the architecture plan and
 cases S1 to S3 from a second reading of it. Findings A1 to A7 come from the
-review of the first cut against the plan's second revision. All worked
-concrete cases by hand, with no simulation. Every case below has a fix in
-the design as built. The last column names the test or run that covers it
-and says whether it has run. Figures of R1 to S3 come from the CI run of
-2026-12-24 on a clean clone of commit 16c7e6a unless the row names another run; figures of A1 to A7 come
-from the runs of 2026-12-24 that each row names.
+review of the first cut against the plan's second revision, and B1 to B5
+from the review of the third revision. All worked concrete cases by hand,
+with no simulation. Every case from R1 to A7 has a fix in the design as
+built. Of B1 to B5, B3 and B4 are fixed, B1 and B2 are open with the rows
+that cover them listed in signoff/pending, and B5 belongs to the I/Q pair,
+which is not built yet. The last column names the test or run that covers
+each case and says whether it has run. Figures of R1 to S3 come from the
+CI run of 2026-12-24 on a clean clone of commit 16c7e6a unless the row
+names another run; figures of A1 to B5 come from the runs of 2026-12-24
+that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +197,56 @@ from the runs of 2026-12-24 that each row names.
        the plan's 0.5 LSB (about 0.93 mV), and -0.22 to -0.33 mV common-mode
        shift (``signoff sim signoff/newsar.toml sample_switch`` at tt, ss and
        ff, 2026-12-24). Met.
+   * - B1
+     - Weighting the cross-gated bleed halves for gain makes the preamp
+       latch on mismatch: at ss, -40 C and 0.9 V each half has about 76 uS
+       against 12 uS for the rest of the node.
+     - serious
+     - No gain from cancellation. A cascode, a larger diode share and
+       larger bleed devices were tried; none kept the comparator rows, so
+       the preamp is as before and its gain and margin rows are open.
+     - The preamp bench prints the gain and the net load margin at every
+       corner and temperature end, with an own row on the margin at ss,
+       -40 C over four mismatch samples (run in CI). Gain 4.48 at ff, 85 C
+       against 6, margin 0.048 to 0.085 against 0.3 (commit 2fd61c9). Open,
+       in signoff/pending with its recorded attempts.
+   * - B2
+     - The planned oxide remedies miss where the excess is: the pull-down's
+       channel charge at the hold edge, and the boost node's overshoot at
+       track start.
+     - serious
+     - The capacitor bottom is held until the upper node has risen, and
+       the pull-down has its own slow drive. No clamp.
+     - sampling_oxide on the sample switch bench at every corner (run in
+       CI): 1.040 at ss, 1.033 at tt, 1.021 at ff (commit 570b1c1), down
+       from 1.068. Open, in signoff/pending: the phase nets from clock_gen
+       pass the rails by 2 to 5 %. sampling_hd3 is met at ss and at the
+       ff, 85 C, 1.62 V crossing (-79.3 dBFS).
+   * - B3
+     - The model-agreement row had no margin, with a fine difference of
+       1.04 LSB at +0.95 V at tt that grew with the input.
+     - serious
+     - The model takes each step from the charge curve of its own top
+       plate, swept in a block simulation; fine codes are built alike on
+       both sides from the residual.
+     - Own row model_fine_agreement (at most 0.5 LSB) on the converter
+       bench at every corner (run in CI): 0.25, 0.42 and 0.14 LSB at tt,
+       ss and ff (commit 26daa17 merged with main). Met.
+   * - B4
+     - A sub-DAC window of 1.06 to 1.08 Cu fails on mismatch alone.
+     - serious
+     - The bridge is drawn for 1.07 Cu and the window comes from the
+       model's own sweep.
+     - Sweep of 1.00 to 1.10 Cu with 20 noise seeds a point in the note on
+       the sub-DAC weight; the bridge bench on the extracted array gave
+       1.059 to 1.079 Cu over tt, ss, ff and eight mismatch samples
+       (commit 54587d9); the model prints the weight of each sample (run in
+       CI). The window holds; model_dnl itself stays open in
+       signoff/pending.
+   * - B5
+     - The planned I/Q crosstalk test cannot show crosstalk, because
+       full-scale inputs of both signs draw the same reference charge.
+     - minor
+     - The other channel steps between mid-scale and +/-0.95 V and between
+       +0.3 and +0.95 V.
+     - Not built yet: belongs to the I/Q pair.
