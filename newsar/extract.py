@@ -235,17 +235,10 @@ def plate_nodes(side, driven=True):
 
 # (a) CAPACITOR WEIGHTS
 
-def weights_deck(header, netlist, name="weights"):
-    cm = VCM
-    lines = [opening("model weights: top-plate step of every capacitor of both arrays, top plates at %g V" % cm,
-                     header, netlist)]
-    # charge follows onb: low while the input gates track until 8 ns, high once they hold
-    lines.append(FRONT_END % {"plates_p": plate_nodes("p"), "plates_n": plate_nodes("n"), "cm": cm,
-                              "charge": "onb"})
-    lines.append("""
+# The input pins sit at the common mode. The sub nodes are reset until 6 ns
+# and the input gates open at 8 ns, so the top plates float after that.
+RESET_AND_FLOAT = """
 * RESET AND FLOAT
-* The input pins sit at the common mode. The sub nodes are reset until 6 ns
-* and the input gates open at 8 ns, so the top plates float after that.
 rinp vcm inp 50
 rinn vcm inn 50
 vons ons 0 pwl(0 {vdd} 7.9n {vdd} 8n 0)
@@ -254,7 +247,18 @@ vonbs onbs 0 pwl(0 0 7.9n 0 8n {vdd})
 ronb onbs onb 50
 vrstb rstbs 0 pwl(0 0 5.9n 0 6n {vdd})
 rrstb rstbs rstb 50
+"""
 
+
+def weights_deck(header, netlist, name="weights"):
+    cm = VCM
+    lines = [opening("model weights: top-plate step of every capacitor of both arrays, top plates at %g V" % cm,
+                     header, netlist)]
+    # charge follows onb: low while the input gates track until 8 ns, high once they hold
+    lines.append(FRONT_END % {"plates_p": plate_nodes("p"), "plates_n": plate_nodes("n"), "cm": cm,
+                              "charge": "onb"})
+    lines.append(RESET_AND_FLOAT)
+    lines.append("""
 * BOTTOM-PLATE STEPS
 """)
     index = 0
@@ -534,17 +538,8 @@ def charge_deck(header, netlist):
                      header, netlist)]
     lines.append(FRONT_END % {"plates_p": plate_nodes("p", False), "plates_n": plate_nodes("n", False), "cm": VCM,
                               "charge": "onb"})
+    lines.append(RESET_AND_FLOAT)
     lines.append("""
-* RESET AND FLOAT, AS IN THE WEIGHT TRANSIENT
-rinp vcm inp 50
-rinn vcm inn 50
-vons ons 0 pwl(0 {vdd} 7.9n {vdd} 8n 0)
-ron ons on 50
-vonbs onbs 0 pwl(0 0 7.9n 0 8n {vdd})
-ronb onbs onb 50
-vrstb rstbs 0 pwl(0 0 5.9n 0 6n {vdd})
-rrstb rstbs rstb 50
-
 * SWEEP CURRENTS
 """)
     stop = 0.0
