@@ -85,6 +85,8 @@ make test
 | `make typ` | whole converter on transistors at the typical corner: calibrate, then convert the DC set, nominal and five mismatch samples |
 | `make corners` | the same at tt, ss and ff, each with its five fixed-seed mismatch samples |
 | `make model CORNER=ss` | block simulations at one corner, then the model with its four mismatch samples: DNL before and after calibration, INL, missing codes, SNDR; it exits non-zero while a row is missed, as model_dnl is at ss |
+| `make model-sweep` | worst DNL of the model against the sub-DAC weight from 1.00 to 1.10 Cu, stored exactly and after calibration with 20 noise seeds, on nominal capacitors or on the block results of a model run (`SWEEP_RUN=folder`) |
+| `make model-seeds` | the model's calibration repeated with 20 noise seeds on each corner and mismatch sample of a finished model run (`MODEL_RUN`, default `build/runs/model`); it exits non-zero while the worst DNL is above 0.6 LSB |
 | `make model CORNER=ss MODEL_WITHOUT="ktc comparator_noise"` | the same with some of the model's effects at their ideal values (see the note on model effects) |
 | `make array` | draws the capacitor array (`layout/dac_array.py`) and runs `signoff run signoff/dac_array.toml`: DRC, LVS, extraction and the extracted-array benches |
 | `make array-figure` | redraws `doc/dac_array.png` from the GDS |
