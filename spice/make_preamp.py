@@ -1,5 +1,5 @@
 import sys, os
-p = dict(wquiet=8, wqsw=4, lhalf=0.35, well="vdda", wpair=12, wtail=16, ltail=1, ntail=4, wdiode=0.42, ldiode=1.0, whalf=7, wunit=0.42, lunit=7.4, model="nfet_01v8")
+p = dict(wquiet=8, wqsw=4, lhalf=0.35, well="vdda", wpair=12, wtail=16, ltail=1, ntail=4, wdiode=0.42, ldiode=1.0, whalf=7, wunit=1, lunit=14, model="nfet_01v8")
 for a in sys.argv[1:]:
     k, v = a.split('=')
     try: p[k] = float(v)
@@ -49,11 +49,16 @@ L.append(mos("quietswn", "qn", "quiet", "vss", "vss", "nfet_01v8", p['wqsw'], 0.
 L += ["", "* TRIM LEGS"]
 L.append("* Each leg steers 2^k unit currents to outp when its bit is set and to outn otherwise, so the total")
 L.append("* stays constant. One more unit always flows into outn, which balances the sides at code 32.")
+L.append("* The units are 1 um wide because narrow units drift against the 8 um reference device. With 0.42 um")
+L.append("* units the range at ff, 85 C was 1.9 times that at ss, -40 C, and with 1 um it is 1.4 times, so the")
+L.append("* step at ff, 85 C stays smaller for the same range. Their gates add about 15 pF to nbias.")
 L.append(mos("balance", "outn", "nbias", "vss", "vss", "nfet_01v8", p['wunit'], p['lunit'], "one unit, always on"))
+unit_notes = {(5, 0): "14 um long for 32 mV of range at ss, -40 C",
+              (0, 0): "one code is 0.9 to 1.4 mV at the input"}
 for k in range(5, -1, -1):
     for j in range(2 ** k):
         L.append(mos(f"unit{k}_{j}", f"leg{k}", "nbias", "vss", "vss", "nfet_01v8", p['wunit'], p['lunit'],
-                     "two units are about 1 mV at the input" if (k == 0) else None))
+                     unit_notes.get((k, j))))
     wsw = 0.42
     L.append(mos(f"steerp{k}", "outp", f"trim{k}", f"leg{k}", "vss", "nfet_01v8", wsw, 0.15))
     L.append(mos(f"steern{k}", "outn", f"trimb{k}", f"leg{k}", "vss", "nfet_01v8", wsw, 0.15))
