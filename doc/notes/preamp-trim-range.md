@@ -47,6 +47,7 @@ Preamp bench with the kept unit (`signoff sim signoff/newsar.toml preamp --corne
 - comparator_resolve at ss is 3.09 ns at -40 C and 1.86 ns at 85 C, with no decision wrong or late, against 2.83 and 1.77 ns before (`signoff sim signoff/newsar.toml comparator --corner ss --samples 0 -j 2 --out build/runs/comp_w1l14_ss`). At tt and ff the slowest decision takes 1.12 ns (`--corner tt,ff`, `--out build/runs/comp_w1l14_ttff`).
 - comparator_noise is 0.250, 0.205 and 0.341 mV at tt, ss and ff in conversion, and 0.175, 0.135 and 0.241 mV in the quiet setting (`signoff sim signoff/newsar.toml comparator_noise --corner tt,ss,ff --samples 0 -j 2 --out build/runs/noise_w1l14`).
 - bias_startup gives a current ratio of 1.00 at tt, ss and ff (`signoff sim signoff/newsar.toml startup --corner tt,ss,ff --samples 0 -j 2 --out build/runs/start_w1l14`).
+- At the five corner crossings the trim range is 35.8, 45.6, 37.2, 31.7 and 43.5 mV (ss_hot_low, ff_hot_low, ff_cold_high, ss_passives_low, ff_passives_high), against 21.1 mV before at ss_passives_low (`signoff sim benches/crossings.toml preamp --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high --samples 0 -j 2 --out build/runs/cross_pre`). The comparator's slowest crossing is ss_passives_low at 2.42 ns, with no decision wrong or late (the same with comparator, `--out build/runs/cross_comp`).
 
 ## Converter
 
@@ -62,4 +63,18 @@ A larger step leaves a larger offset after the trim search, which the offset fra
 | cal_trim | 32 | 32 | 31 | 31 |
 | cal_offset (LSB) | -0.252 | -0.252 | 0.676 | 1.039 |
 
+At tt the new units give a DC error of 0.266 LSB, model_diff_lsb 1, model_diff_fine_lsb 0.097, 0.123 mW, cal_trim 31 and cal_offset 0.772 LSB, with cal_fault 0 (`--corner tt`, `--out build/runs/conv_tt`).
+
 model_fine_agreement (at most 0.5 LSB) is missed at ss with the old units as well as with the new ones, so the miss does not come from this change. In the 130 MHz runs at ff the new units give model_diff_lsb 2 and model_diff_fine_lsb 0.858, against 1 and 0.520 with the old units. Sign-off makes the 130 MHz run at tt only, for the stretch row, which judges the DC error (0.570 against 1.015 LSB at ff here).
+
+## Model
+
+The model takes the trim step and the offset from its own operating-point deck, so we ran it with its four mismatch samples at each corner, with the old and the new units (`signoff sim signoff/newsar.toml model --corner CORNER -j 2 --out build/runs/model_CORNER`, and model_CORNER_base for the old units, 2026-12-24).
+
+| Corner | Calibrated DNL, old (LSB) | Calibrated DNL, new (LSB) | SNDR, old (dB) | SNDR, new (dB) |
+|---|---|---|---|---|
+| tt | 0.462 to 0.664 | 0.469 to 0.704 | 57.96 to 58.31 | 57.72 to 58.63 |
+| ss | 0.450 to 0.700 | 0.434 to 0.485 | 58.86 to 59.24 | 58.92 to 59.30 |
+| ff | 0.486 to 0.744 | 0.489 to 0.698 | 56.88 to 57.89 | 56.65 to 58.15 |
+
+No code is missing in either. The worst calibrated DNL moves from 0.744 LSB (ff) to 0.704 LSB (tt), inside the scatter that the note on the thin margin of the model DNL describes, and model_dnl stays a listed miss.
