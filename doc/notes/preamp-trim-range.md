@@ -2,7 +2,7 @@
 
 ## Failure
 
-The preamp row of the architecture's block budgets asks for an offset trim range of +/-30 mV. The preamp bench reads the range at 0.6 V common mode as the smaller of the input offset at code 0 and minus the input offset at code 63. With trim units of 0.42 um by 7.4 um it gave 21.3 mV at ss, -40 C and 26.2 mV at tt, -40 C, while ff, 85 C gave 40.4 mV (`signoff sim signoff/newsar.toml preamp --corner tt,ss,ff --samples 0 -j 2 --out build/runs/pre_base`, 2026-12-24).
+The preamp row of "newsar architecture", section Blocks and budgets, asks for an offset trim range of +/-30 mV. The preamp bench reads the range at 0.6 V common mode as the smaller of the input offset at code 0 and minus the input offset at code 63. With trim units of 0.42 um by 7.4 um it gave 21.3 mV at ss, -40 C and 26.2 mV at tt, -40 C, while ff, 85 C gave 40.4 mV (`signoff sim signoff/newsar.toml preamp --corner tt,ss,ff --samples 0 -j 2 --out build/runs/pre_base`, 2026-12-24).
 
 ## Cause
 
@@ -77,4 +77,4 @@ The model takes the trim step and the offset from its own operating-point deck, 
 | ss | 0.450 to 0.700 | 0.434 to 0.485 | 58.86 to 59.24 | 58.92 to 59.30 |
 | ff | 0.486 to 0.744 | 0.489 to 0.698 | 56.88 to 57.89 | 56.65 to 58.15 |
 
-No code is missing in either. The worst calibrated DNL moves from 0.744 LSB (ff) to 0.704 LSB (tt), inside the scatter that the note on the thin margin of the model DNL describes, and model_dnl stays a listed miss.
+No code is missing in either. The worst calibrated DNL moves from 0.744 LSB (ff) to 0.704 LSB (tt), inside the scatter that the note "Thin margin of the model DNL" describes, and model_dnl stays a listed miss.
