@@ -37,6 +37,7 @@ The same decks without the preamplifier gave 452.96 and 451.84 mV at 0 and 0.95 
 | converter bench, commit 26daa17 merged with main (new sample switch) | tt | 0 | 0.25 |
 | the same | ss | 1 | 0.42 |
 | the same | ff | 1 | 0.14 |
+| converter bench, commit cda3c4d (new sample switch and trim units) | ss | 1 | 0.575 |
 
 Each run is `signoff sim signoff/newsar.toml converter --corner CORNER --samples 0 -j 2` on 2026-12-24. The fine difference now has no trend with the input.
 
@@ -44,4 +45,4 @@ The rounded codes still differ by 1 LSB at ss and ff. There the fine codes agree
 
 ## Status
 
-model_fine_agreement is met at every corner in the runs above, and model_agreement stays at or within its limit of 1 LSB. A model of the comparator's offset in the offset frames would give the rounded codes margin as well.
+model_fine_agreement is met at tt and ff in the runs above and missed at ss on commit cda3c4d, where it is listed in signoff/pending. At ss the fine codes at +/-0.95 V differ by -0.54 and +0.58 LSB, and the whole difference comes from the stored weights: the transistors' measurement frames store C2 0.25 LSB, C1 0.08 to 0.19 LSB and C3 0.09 LSB below the model's, in every ss run of this revision, and about 0.09 LSB lower again at 130 MHz. At tt and ff they agree within 0.17 LSB. The plates themselves settle to 0.2 mV within a third of a cycle at ss (read from the waveforms of that run), so the frames' loss is most likely the quiet preamp's recovery after the large target step, which the model does not hold. model_agreement stays at or within its limit of 1 LSB. A model of the comparator's offset in the offset frames would give the rounded codes margin as well.
