@@ -102,47 +102,10 @@ save topp topn inp inn on onb charge vdds vvdds#branch vdeltaup#branch vdeltadow
 save xswp.gate xswp.upper xswp.control xswp.boost xswp.bottom xswp.follow xswp.start xswp.off xswp.rest xswp.held xswp.hold xswp.slow xswp.fast xswp.drop
 save xswn.gate xswn.upper xswn.control xswn.boost xswn.bottom xswn.follow xswn.start xswn.off xswn.rest xswn.held xswn.hold xswn.slow xswn.fast xswn.drop
 tran 0.1n 1050n 0 0.1n
-linearize
-let step = 0.1n
-
-* POWER-UP CALIBRATION SAMPLE
-* Read 4 ns after the calibration gates open, with the input gates still off.
-let first = 136
-let powerup_gate_v = max(vecmax(v(xswp.gate)[0,first]), vecmax(v(xswn.gate)[0,first]))
-let powerup_error_mv = 1e3 * (v(topp)[first] - v(topn)[first])
-echo "powerup_gate_v = $&powerup_gate_v"
-echo "powerup_error_mv = $&powerup_error_mv"
-
-* HOLD ERROR
-* Each DC input is read 4 ns after its gates open, against the source values.
-let k = 0
-let hold_error_mv = 0
-let cm_shift_mv = 0
-while k < 9
-  let index = (42.48n + k * 28.86n) / step
-  let input = -0.95 + 0.2375 * k
-  let error = 1e3 * (v(topp)[index] - v(topn)[index] - input)
-  let shift = 1e3 * ((v(topp)[index] + v(topn)[index]) / 2 - 0.9)
-  echo "held $&input V: error $&error mV, common mode $&shift mV"
-  if abs(error) > abs(hold_error_mv)
-    let hold_error_mv = error
-  end
-  if abs(shift) > abs(cm_shift_mv)
-    let cm_shift_mv = shift
-  end
-  let k = k + 1
-end
-echo "hold_error_mv = $&hold_error_mv"
-echo "cm_shift_mv = $&cm_shift_mv"
-
-* BOOST CHARGE
-* Eight track and hold cycles from 48.10 ns, one sample each.
-let cycles = vvdds#branch[481,2789]
-let cycle_charge = -mean(cycles) * 28.86n
-let boost_power_uw = 1e6 * cycle_charge * 8e6 * v(vdds)[0]
-echo "boost_power_uw = $&boost_power_uw"
 
 * OXIDE STRESS
+* Read on the simulator's own time points, ahead of linearize. The edges last
+* tens of picoseconds, and the 0.1 ns grid lands beside their peaks.
 * Gate to source and gate to drain of every device in both input gates, and
 * gate to well for the pfets on the boost well, over the whole run.
 define larger(x, y) (x + y + abs(x - y)) / 2
@@ -195,8 +158,7 @@ end
 let oxide_max_v = vecmax(oxide)
 echo "oxide_max_v = $&oxide_max_v"
 * against the supply, which the architecture holds every oxide to
-let supply = v(vdds)
-let oxide_ratio = oxide_max_v / vecmax(supply)
+let oxide_ratio = oxide_max_v / vecmax(v(vdds))
 echo "oxide_ratio = $&oxide_ratio"
 
 * PHASE NETS
@@ -207,8 +169,55 @@ foreach net on onb charge
   let phase = larger(phase, abs(v({$net})))
   let phase = larger(phase, abs(v(vdds) - v({$net})))
 end
-let phase_ratio = vecmax(phase) / vecmax(supply)
+let phase_ratio = vecmax(phase) / vecmax(v(vdds))
 echo "phase_ratio = $&phase_ratio"
+
+linearize
+let step = 0.1n
+
+* OXIDE ON THE GRID
+* The same two measures on the 0.1 ns grid, as the bench first read them.
+let oxide_ratio_grid = vecmax(oxide) / vecmax(v(vdds))
+let phase_ratio_grid = vecmax(phase) / vecmax(v(vdds))
+echo "oxide_ratio_grid = $&oxide_ratio_grid"
+echo "phase_ratio_grid = $&phase_ratio_grid"
+
+* POWER-UP CALIBRATION SAMPLE
+* Read 4 ns after the calibration gates open, with the input gates still off.
+let first = 136
+let powerup_gate_v = max(vecmax(v(xswp.gate)[0,first]), vecmax(v(xswn.gate)[0,first]))
+let powerup_error_mv = 1e3 * (v(topp)[first] - v(topn)[first])
+echo "powerup_gate_v = $&powerup_gate_v"
+echo "powerup_error_mv = $&powerup_error_mv"
+
+* HOLD ERROR
+* Each DC input is read 4 ns after its gates open, against the source values.
+let k = 0
+let hold_error_mv = 0
+let cm_shift_mv = 0
+while k < 9
+  let index = (42.48n + k * 28.86n) / step
+  let input = -0.95 + 0.2375 * k
+  let error = 1e3 * (v(topp)[index] - v(topn)[index] - input)
+  let shift = 1e3 * ((v(topp)[index] + v(topn)[index]) / 2 - 0.9)
+  echo "held $&input V: error $&error mV, common mode $&shift mV"
+  if abs(error) > abs(hold_error_mv)
+    let hold_error_mv = error
+  end
+  if abs(shift) > abs(cm_shift_mv)
+    let cm_shift_mv = shift
+  end
+  let k = k + 1
+end
+echo "hold_error_mv = $&hold_error_mv"
+echo "cm_shift_mv = $&cm_shift_mv"
+
+* BOOST CHARGE
+* Eight track and hold cycles from 48.10 ns, one sample each.
+let cycles = vvdds#branch[481,2789]
+let cycle_charge = -mean(cycles) * 28.86n
+let boost_power_uw = 1e6 * cycle_charge * 8e6 * v(vdds)[0]
+echo "boost_power_uw = $&boost_power_uw"
 
 * RON
 let window = 5500

@@ -2,7 +2,9 @@
 
 ## Failure
 
-The sample switch bench reports the largest gate-to-source, gate-to-drain or gate-to-well voltage in both input gates over the whole run, on its 0.1 ns grid, over vdda (oxide_ratio, row sampling_oxide, at most 1.0). With the bootstrap as first built the ratio was 1.051 at tt, 1.068 at ss and 1.060 at ff in the CI run of 2026-12-24 on commit 256a6f7. In steady tracking and hold every oxide is at or below vdda, and the excess lasts a few tens of picoseconds at the edges of on, onb and charge.
+The sample switch bench reports the largest gate-to-source, gate-to-drain or gate-to-well voltage in both input gates over the whole run, over vdda (oxide_ratio, row sampling_oxide, at most 1.0). With the bootstrap as first built the ratio was 1.051 at tt, 1.068 at ss and 1.060 at ff in the CI run of 2026-12-24 on commit 256a6f7. In steady tracking and hold every oxide is at or below vdda, and the excess lasts a few tens of picoseconds at the edges of on, onb and charge.
+
+The bench first read these voltages on its 0.1 ns print grid, which lands beside peaks that last tens of picoseconds. It now reads them on the simulator's own time points and prints the grid figures beside them (oxide_ratio_grid, phase_ratio_grid).
 
 ## Cause
 
@@ -11,7 +13,11 @@ We traced the excess with every internal node written out. There are three mecha
 - Track start. charge releases the capacitor bottom before on rises. The edges of on and onb, and the start pair joining the control node (at vdda) to the bottom, then move the floating bottom by about 0.1 V while the upper node is still at ground. The boost node follows the bottom above vdda, so the refill device and the top pfet see up to 2.09 V at ff.
 - Track start. onb falls fast, and the channel charge of the gate pull-down (xoff2) takes the off node and the gate 0.1 V below ground against the vdda gate of xoff1. The channel charge of xrest2 does the same to the rest and upper nodes against the vdda gate of xrest1.
 - Hold start. The kick capacitor lifts control above the tracked input. The boost node then drops to about 0.88 of vdda once the bottom is grounded, and the weak control pull-up (0.42/1 um) leaves control near 1.76 V for about a nanosecond while upper is already at ground. This was the worst pair at ss and 85 C once the standard-vt refill device was in (1.084).
-- The phase nets themselves pass the rails. on, onb and charge come from clock_gen, and each overshoots by 2 to 5 % at its edges through the Miller coupling of its output stage. Any device between a phase net and a rail carries that excess. The bench now prints it as phase_ratio.
+- The phase nets themselves pass the rails. on, onb and charge come from clock_gen, and each overshot by 2 to 6 % at its edges (on 1.058, onb 1.042 and charge 1.041 at ss, -40 C). Any device between a phase net and a rail carries that excess. The bench prints it as phase_ratio.
+
+We separated the two possible sources of the phase overshoot by simulation. With every device that a phase net drives in the switches moved onto fixed rails, so that the loads stayed but nothing coupled back, on still reached 1.053, onb 1.034 and charge 1.040 at ss, -40 C. The overshoot is therefore the output stages' own gate-drain charge, which arrives from a fast input edge before the stage turns. The boosted nodes add about 0.005 through the devices the phase nets drive. Once the output stages were mended, a second, slower coupling showed: in hold, control recovers toward the boost node and lifts onb about 1 % past vdda through the kick capacitors of the four gates on the bench, for as long as the onb pull-up allows.
+
+The same gate-drain charge moves the small nodes inside the cell. At track start the fall of onb takes fast and slow below ground before their inverters turn, and the channel charge of xrest2 takes rest and upper below ground. At the first track start and at ff, -40 C, the kick capacitor drags control and, through the start pair, the bottom about 30 mV below ground. At ss, -40 C the boost node sits at vdda while upper dips below ground.
 
 A clamp cannot help, because the excess is about 0.1 V for tens of picoseconds and no kit device conducts that fast at that voltage.
 
@@ -26,6 +32,15 @@ We changed the sequence in the cell and left its ports and the phases alone.
 - The refill device is the standard-vt pfet_01v8 at 1/0.15 um, for the boost leakage at the ff, 85 C, 1.62 V crossing (see the note on boost charge leakage). It no longer raises the oxide figure.
 
 The bench now also counts the oxides of the new devices and of xrest2, the gate-to-well voltage between onb and vdda, and the pull-down's drive in place of onb.
+
+The second round changed the phase outputs of clock_gen and three parts of the cell. The ports were kept, and the phase edges keep their order.
+
+- Each phase output has a neutralizing MIM from the node one stage ahead of its input, which moves the other way slightly earlier and cancels the output stage's gate-drain charge: 2.5 x 2.5 um from sample to on and 1.8 x 1.8 um from sampleb to onb. The sampleb inverter is doubled (2/4 um) because it now drives the onb neutralizer.
+- The track edge of both nets is driven at half strength (on pull-up 4 um, onb pull-down 2 um), so onb falls more slowly into the small nodes of the cell, and on rises with it. The hold edge keeps its full-strength devices because the kick needs the fast rise of onb.
+- charge is cut directly from the controller's sample edge, which has no earlier copy of the other sense. It gets MIM loads instead (5 x 5 um on charge, 3 x 3 um on cmid).
+- In the cell the kick capacitor is 1.2 x 1.2 um, the MIM on fast is 2.5 x 2.5 um and hold has a 1.5 x 1.5 um MIM. A 3 x 3 um MIM on fast gives the same oxide figure but raises the hold error at ss, 85 C from 0.90 to 1.04 mV.
+
+Note that the neutralizers kick their source nodes back. sampleb inside clock_gen now peaks at 1.05 to 1.08 of vdda (1.04 at ss, -40 C before, from the controller's 80 ps edge alone), and samplei at 1.03 to 1.05. The bench does not count these nodes, and no row holds them.
 
 ## Attempts
 
@@ -54,6 +69,51 @@ Two rows need a word. With the start pair waiting for the delayed copy of on, th
 
 Earlier on 2026-12-24, with the lvt refill device and the bench then in use, we tried a 3 x 3 um and an 8 x 8 um MIM from the capacitor bottom to ground and a 1.2 x 1.2 um kick capacitor. At ff they gave 1.054, 1.062 and 1.063 against 1.060, and none was kept.
 
+Later on 2026-12-24 we worked on the phase nets and the remaining cell excess. Each of these runs is ngspice on the decks that `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/sw_a1` had written, with the candidate clock_gen and cell in place, cut after 60 ns (first group) or 170 ns (second group), so no HD3 is given. Figures are the largest of the bench's oxide pairs, the largest excursion of on, onb and charge past either rail, and the peak of sampleb inside clock_gen, all over vdda and on the simulator's own time points. Three rows kept no node data and give the bench's grid figure. The first group was read at ss, -40 C and ff, 85 C, the second at ss, 85 C and ff, -40 C, where the excess then sat.
+
+| Change (60 ns) | oxide ss / ff | phase ss / ff | sampleb ss / ff |
+|---|---|---|---|
+| none (cut at 100 ns, ss only) | 1.039 (grid) | 1.058 | 1.038 |
+| switch loads on fixed rails (diagnosis only, ss only) | | 1.053 | 1.038 |
+| neutralizers 1.5 x 1.5 um on on and onb, 1 x 1 um from onl1 to charge | 1.019 / 1.017 (grid) | 1.040 / 1.021 | 1.071 / 1.041 |
+| neutralizers 2.5 x 2.5 um, 3 x 3 um MIM on charge | 1.021 / 1.014 (grid) | 1.022 / 1.013 | 1.146 / 1.105 |
+| neutralizers 3.5 and 3 um, 5 x 5 um on charge, 3 x 3 um on cmid | 1.021 / 1.015 | 1.014 / 1.012 | 1.183 / 1.137 |
+| neutralizers 3 and 2.5 um, 3 x 3 um on charge, 1.5 um from onl1 to charge | 1.021 / 1.012 (grid) | 1.020 / 1.012 | 1.146 / 1.104 |
+| third row, neutralizer from on into fast, MIM on hold | 1.026 / 1.025 | 1.030 / 1.042 | 1.178 / 1.135 |
+| third row, neutralizers from on into fast and slow, from onb into drop | 1.034 / 1.035 | 1.048 / 1.066 | 1.148 / 1.120 |
+| third row, MIM on hold, 3 x 3 um MIM on fast | 1.013 / 1.012 | 1.014 / 1.011 | 1.183 / 1.137 |
+| slow predriver (l 0.5 um), 3 x 3 um MIM loads, no neutralizers | 1.150 / 1.080 | 1.019 / 1.011 | 1.079 / 1.089 |
+| 4 x 4 um MIM loads on on and onb, no neutralizers | 1.027 / 1.020 | 1.032 / 1.021 | 1.038 / 1.022 |
+| neutralizers 3 and 2 um, sampleb inverter doubled, cell as two rows up | 1.018 / 1.017 | 1.009 / 1.011 | 1.072 / 1.056 |
+| as above, neutralizers 3.5 and 2.5 um, 3 x 3 um MIM on onb | 1.014 / 1.017 | 1.009 / 1.011 | 1.074 / 1.070 |
+
+| Change (170 ns) | oxide ss 85 C / ff -40 C | phase ss 85 C / ff -40 C | sampleb ss 85 C / ff -40 C |
+|---|---|---|---|
+| as run sw_h2 below | 1.020 / 1.018 | 1.012 / 1.013 | 1.080 / 1.059 |
+| onb pull-down 2 um | 1.014 / 1.025 | 1.011 / 1.012 | 1.080 / 1.057 |
+| onb pull-down 1 um | 1.018 / 1.027 | 1.011 / 1.012 | 1.077 / 1.055 |
+| kick capacitor driven from hold | 1.041 / 1.026 | 1.007 / 1.007 | 1.098 / 1.072 |
+| kick capacitor driven from drop | 1.071 / 1.058 | 1.006 / 1.008 | 1.098 / 1.072 |
+| all four output devices halved | 1.023 / 1.026 | 1.023 / 1.026 | 1.050 / 1.033 |
+| on stage and onb pull-down halved | 1.013 / 1.020 | 1.011 / 1.014 | 1.087 / 1.067 |
+| on stage and onb pull-down halved, onb pull-up 16 um, sampleb inverter 3/6 um | 1.023 / 1.040 | 1.022 / 1.015 | 1.113 / 1.097 |
+| as above, hold pair 2 um | 1.023 / 1.021 | 1.023 / 1.022 | 1.112 / 1.097 |
+| weak predriver pull-ups, no neutralizers | 1.092 / 1.101 | 1.043 / 1.017 | 1.026 / 1.018 |
+| as above, small neutralizers | 1.085 / 1.099 | 1.013 / 1.012 | 1.028 / 1.017 |
+| sampleb pull-up 1 um | 1.020 / 1.018 | 1.011 / 1.013 | 1.121 / 1.039 |
+| sampleb pull-up 0.5 um, on neutralizer 1.5 um | 1.023 / 1.027 | 1.016 / 1.013 | 1.097 / 1.039 |
+| on pull-up 4 um and onb pull-down 2 um | 1.015 / 1.014 | 1.012 / 1.016 | 1.073 / 1.053 |
+| on pull-up 4 um only | 1.023 / 1.019 | 1.012 / 1.016 | 1.084 / 1.064 |
+| track edge halved, onb pull-up 12 um | 1.017 / 1.021 | 1.017 / 1.019 | 1.109 / 1.084 |
+| track edge halved, kick capacitor 1.2 x 1.2 um (kept) | 1.015 / 1.014 | 1.011 / 1.017 | 1.076 / 1.056 |
+| as kept, on pull-up 6 um | 1.014 / 1.020 | 1.010 / 1.012 | 1.074 / 1.053 |
+| as kept, hold pair 2 um | 1.016 / 1.014 | 1.017 / 1.027 | 1.076 / 1.056 |
+| as kept, on pull-up 6 um and hold pair 2 um | 1.015 / 1.014 | 1.011 / 1.019 | 1.073 / 1.053 |
+
+Two rows need a word. Driving the kick from hold or drop keeps it off onb, but the late fall of the kick drags control below ground once the start pair has joined it to the bottom. The weak predriver pull-ups cure the phase nets and the sampleb overshoot, but onb then falls well after on rises and the same drag reaches 0.16 V.
+
+For the hold error we ran the whole deck at ss, 85 C: the first cell with the new clock_gen gave 0.80 mV and 1.023, a 3 x 3 um MIM on fast 1.04 mV and 1.019, a MIM on hold alone 0.81 mV, a 1.5 um fast pull-down with the 3 x 3 um MIM 1.08 mV, and a 2.5 x 2.5 um MIM on fast 0.90 mV and 1.019.
+
 ## Results
 
 `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/sw_a1`, 2026-12-24, schematic cell with the extracted array, bench with the new pairs.
@@ -80,6 +140,24 @@ The converter still converts with the new cell. After `make cosim array-gds` we 
 
 The boost power rose from about 1 to 4 uW for both gates, mostly the MIM loads of the new inverters, against an analog budget of 1.2 mW.
 
+The second round was run the same way, each with `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/NAME` on 2026-12-24, with the bench that reads the peaks on the simulator's time points. sw_h1 has the phase neutralizers and the MIMs on fast (3 x 3 um) and hold, sw_h2 the 2.5 x 2.5 um MIM on fast, and sw_h3 the half-strength track edge and the 1.2 x 1.2 um kick capacitor (kept).
+
+| Figure | tt 27 C | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|---|---|---|---|---|---|---|---|
+| oxide_ratio, sw_h1 | 1.016 | 1.016 | 1.015 | 1.018 | 1.020 | 1.018 | 1.017 |
+| oxide_ratio, sw_h2 | 1.016 | 1.018 | 1.015 | 1.018 | 1.020 | 1.018 | 1.017 |
+| oxide_ratio, sw_h3 | 1.014 | 1.017 | 1.014 | 1.019 | 1.014 | 1.014 | 1.014 |
+| oxide_ratio_grid, sw_h3 | 1.014 | 1.016 | 1.013 | 1.019 | 1.014 | 1.013 | 1.012 |
+| phase_ratio, sw_h3 | 1.014 | 1.014 | 1.014 | 1.011 | 1.013 | 1.017 | 1.016 |
+| phase_ratio_grid, sw_h3 | 1.014 | 1.014 | 1.014 | 1.011 | 1.011 | 1.017 | 1.016 |
+| HD3 (dBFS), sw_h3 | -77.2 | -77.5 | -77.3 | -70.8 | -70.8 | -83.3 | -83.0 |
+| hold error (mV), sw_h3 | 0.39 | 0.39 | 0.48 | 0.30 | 0.92 | 0.56 | 0.60 |
+| boost power (uW), sw_h3 | 4.9 | 4.8 | 5.0 | 4.2 | 4.4 | 5.4 | 5.7 |
+
+In sw_h1 the hold error at ss, 85 C was 1.04 mV and HD3 -70.3 dBFS at ss, -40 C. The time-point reading is up to 0.003 above the grid (ff, 85 C). At the ff_hot_low crossing, `signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_h3_cross` gave an oxide ratio of 1.015, a phase ratio of 1.016, HD3 of -79.1 dBFS and a hold error of 0.65 mV.
+
+What is left is spread over many nodes, each 1 to 2 % past a rail for tens of picoseconds. In sw_h3 at ss, -40 C the largest pairs are the boost node against upper as upper dips below ground at track start (1.019), the bottom against on at the first track start (1.017), drop above vdda (1.016) and fast below ground (1.016). At ff, -40 C on itself passes vdda by 1.7 % about 0.4 ns after track start, from the cell's rising nodes coupling back through the devices on drives, with the on pull-up now at half strength.
+
 ## Status
 
-Open. sampling_oxide is missed at every corner, with a best of 1.021 at ff, 1.033 at tt and 1.040 at ss, against 1.068 as first built. The bootstrap sequence no longer sets the figure. The overshoot of on, onb and charge at the outputs of clock_gen does (phase_ratio 1.024 to 1.053), and a fix there, such as slower or tapered output stages, is needed before this row can be met. The cell's own excess of about 2 % would then be next.
+Open. sampling_oxide is missed at every corner, with 1.014 at tt, 1.019 at ss (-40 C) and 1.014 at ff in sw_h3 on the simulator's time points, against 1.033, 1.040 and 1.021 after the first round and 1.068 as first built. The phase nets now pass the rails by 1.1 to 1.7 % instead of 2.4 to 5.3 %. No single mechanism sets the figure any more. About ten nodes of the cell and the phase nets each pass a rail by 1 to 2 % for tens of picoseconds, mostly at track start, and every change that lowered one of them in the tables above raised another. The neutralizers also move sampleb inside clock_gen to 1.05 to 1.08 of vdda, a node that the bench does not count. Meeting the row needs each of these edges slowed or neutralized without breaking the order of the edges that the bootstrap sequence depends on, which is a larger redesign of the phase generation than this round.
