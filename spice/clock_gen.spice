@@ -19,29 +19,14 @@ xplclk latch_clk latchb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=
 
 * INPUT GATE PHASES
 * onb takes one extra small stage, so it trails on by a few picoseconds only.
-xnson1 sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ doubled, it also drives the onb neutralizer
-xpson1 sampleb sample vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnson1 sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpson1 sampleb sample vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnson2 samplei sampleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpson2 samplei sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnon on sampleb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both input gates, their start pairs and the charge delay
-xpon on sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half strength, see below
-xnonb onb samplei vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half strength, see below
-xponb onb samplei vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full strength, the kick capacitors lift onb as control recovers in hold
-
-* The track edge is driven at half strength on both nets. A fast fall of onb
-* takes the small nodes of the sample switch (rest, upper, fast, slow) as much
-* as 2 % of vdda below ground. The hold edge keeps full strength because the
-* kick needs a fast rise of onb. on is slowed with onb to keep the two edges
-* together, which the start pair depends on.
-
-* PHASE NEUTRALIZERS
-* The gate-drain charge of each output stage arrives before the stage turns,
-* and took on and onb 2 to 6 % past the rails. Each output gets a MIM from the
-* node one stage ahead of its input, which moves the other way a little
-* earlier and cancels that charge. Sized from the sample switch bench at ss
-* and ff. A larger neutralizer on onb kicks sampleb further past its rails.
-xneuton sample on sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xneutonb sampleb onb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xpon on sampleb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnonb onb samplei vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches on
+xponb onb samplei vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BOOST CHARGE PHASE
 * charge falls straight from sample, ahead of on, and rises only after on has
@@ -55,11 +40,6 @@ xnchg1 charge sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xnchg2 charge onl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpchg1 cmid sample vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpchg2 charge onl2 cmid vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* charge is cut straight from the controller's sample edge, which has no
-* earlier opposite copy to neutralize with. MIM loads on charge and cmid keep
-* the gate-drain charge of xnchg1 and xpchg1 within about 0.5 % of vdda.
-xchgcap charge vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xmidcap cmid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * CALIBRATION GATE PHASES
 xnscn1 calb sample_cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -34,7 +34,7 @@ xstart2 start on bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * pair holds control at the input until the gate has fallen, xtop feeds the
 * gate pull-down from the capacitor, and the floating capacitor is dragged
 * below ground.
-xkick onb control sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ the stronger xraise needs less kick, and control lifts onb past vdda through it as it recovers in hold
+xkick onb control sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ the stronger xraise needs less kick, and less kick overshoots less
 
 * GATE PULL-DOWN
 xoff1 gate vdda off vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, the gate reaches the input plus vdda
@@ -52,7 +52,7 @@ xfastn fast onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xfastp fast onb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, first half of the slow fall of drop
 xdropn drop fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, slow fall at track start
 xdropp drop fast vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, see xfastn
-xfastcap fast vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ keeps the Miller kick of the onb edge off this small node, larger raises the hold error
+xfastcap fast vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ keeps the Miller kick of the onb edge off this small node
 xdropcap drop vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ the same for drop, and a slower fall
 
 * BOTTOM HOLD AT TRACK START
@@ -70,5 +70,4 @@ xslowp slow onb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xdelay slow vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ also keeps the Miller kick of onb off slow
 xholdn hold slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, hold lets go gradually
 xholdp hold slow vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdcap hold vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ the rise of slow kicked hold 2 % above vdda through xholdp
 .ends

@@ -29,9 +29,11 @@ The refill device is now the standard-vt pfet_01v8 at 1/0.15 um, together with t
 |---|---|---|---|
 | `signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_a1_cross` | -79.3 dBFS | | 1.036 at the crossing |
 | `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/sw_a1` | | -71.3 / -71.1 dBFS | 1.040 |
-| `signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_h3_cross`, with the phase neutralizers in clock_gen | -79.1 dBFS | | 1.015 at the crossing |
-| `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/sw_h3` | | -70.8 / -70.8 dBFS | 1.019 |
+| `signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_h3_cross`, with the phase neutralizers in clock_gen (held back) | -79.1 dBFS | | 1.015 at the crossing |
+| `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/sw_h3`, the same (held back) | | -70.8 / -70.8 dBFS | 1.019 |
+| `signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_base2_cross`, bench reading peaks on the simulator's time points | -79.3 dBFS | | 1.036 at the crossing |
+| `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/sw_base2`, the same | | -71.3 / -71.1 dBFS | 1.042 |
 
 ## Status
 
-Met at the crossing (-79.1 dBFS against -63 dBFS in the latest run), with sampling_hd3 met at ss at both temperature ends (-70.8 dBFS). The cell now holds more devices than the one that moved the model's mismatch draws, so every mismatch sample of the model draws anew, and the model rows have to be read again in the next whole run.
+Met at the crossing (-79.3 dBFS against -63 dBFS), with sampling_hd3 met at ss at both temperature ends (-71.3 and -71.1 dBFS). The cell now holds more devices than the one that moved the model's mismatch draws, so every mismatch sample of the model draws anew, and the model rows have to be read again in the next whole run.

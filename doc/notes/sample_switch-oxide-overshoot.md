@@ -33,14 +33,14 @@ We changed the sequence in the cell and left its ports and the phases alone.
 
 The bench now also counts the oxides of the new devices and of xrest2, the gate-to-well voltage between onb and vdda, and the pull-down's drive in place of onb.
 
-The second round changed the phase outputs of clock_gen and three parts of the cell. The ports were kept, and the phase edges keep their order.
+A second round changed the phase outputs of clock_gen and three parts of the cell, as listed below. It brought the oxide figure to 1.014 to 1.019, but it moves the converter's transistor codes against the model at ff, so it is held back and the design stays as the first round left it (see Results).
 
 - Each phase output has a neutralizing MIM from the node one stage ahead of its input, which moves the other way slightly earlier and cancels the output stage's gate-drain charge: 2.5 x 2.5 um from sample to on and 1.8 x 1.8 um from sampleb to onb. The sampleb inverter is doubled (2/4 um) because it now drives the onb neutralizer.
 - The track edge of both nets is driven at half strength (on pull-up 4 um, onb pull-down 2 um), so onb falls more slowly into the small nodes of the cell, and on rises with it. The hold edge keeps its full-strength devices because the kick needs the fast rise of onb.
 - charge is cut directly from the controller's sample edge, which has no earlier copy of the other sense. It gets MIM loads instead (5 x 5 um on charge, 3 x 3 um on cmid).
 - In the cell the kick capacitor is 1.2 x 1.2 um, the MIM on fast is 2.5 x 2.5 um and hold has a 1.5 x 1.5 um MIM. A 3 x 3 um MIM on fast gives the same oxide figure but raises the hold error at ss, 85 C from 0.90 to 1.04 mV.
 
-Note that the neutralizers kick their source nodes back. sampleb inside clock_gen now peaks at 1.05 to 1.08 of vdda (1.04 at ss, -40 C before, from the controller's 80 ps edge alone), and samplei at 1.03 to 1.05. The bench does not count these nodes, and no row holds them.
+The neutralizers also kick their source nodes back. sampleb inside clock_gen now peaks at 1.05 to 1.08 of vdda (1.04 at ss, -40 C before, from the controller's 80 ps edge alone), and samplei at 1.03 to 1.05. The bench does not count these nodes, and no row holds them.
 
 ## Attempts
 
@@ -158,6 +158,30 @@ In sw_h1 the hold error at ss, 85 C was 1.04 mV and HD3 -70.3 dBFS at ss, -40 C.
 
 What is left is spread over many nodes, each 1 to 2 % past a rail for tens of picoseconds. In sw_h3 at ss, -40 C the largest pairs are the boost node against upper as upper dips below ground at track start (1.019), the bottom against on at the first track start (1.017), drop above vdda (1.016) and fast below ground (1.016). At ff, -40 C on itself passes vdda by 1.7 % about 0.4 ns after track start, from the cell's rising nodes coupling back through the devices on drives, with the on pull-up now at half strength.
 
+The second round does not hold the converter rows. After `make cosim array-gds` we ran `signoff sim signoff/newsar.toml converter --corner C --samples 0 -j 2 --out build/runs/NAME` on 2026-12-24 at ss, ff and tt with the second round (conv_h3_C), and at ss and ff with the design of the first round on the same tree (conv_base_C). At ff we also ran the second round's clock_gen with the first round's cell (conv_clk_ff) and the clock_gen of sw_h1 with the second round's cell (conv_cg_ff).
+
+| Row (limit) | conv_base_ss | conv_h3_ss | conv_base_ff | conv_h3_ff | conv_clk_ff | conv_cg_ff | conv_h3_tt |
+|---|---|---|---|---|---|---|---|
+| dc_accuracy (2 LSB) | 0.52 | 0.52 | 1.17 | 0.57 | 0.54 | 0.54 | 0.81 |
+| model_agreement (1 LSB) | 1 | 1 | 1 | 1 | **2** | **2** | 0 |
+| model_fine_agreement (0.5 LSB) | **0.59** | **0.60** | 0.37 | **0.75** | **0.81** | **0.81** | 0.11 |
+| power (1.2 mW at tt) | 0.089 | 0.092 | 0.184 | 0.187 | | | 0.130 |
+| conversion_10msps (2 LSB) | 0.52 | 0.51 | 1.01 | 1.01 | | | 0.81 |
+
+Figures in bold miss their limit. The fine difference at ss is missed on this tree with or without the second round (0.42 in the runs of the first round, which came before later merges). At ff the neutralizers and MIM loads of clock_gen alone move the transistor codes by about +0.4 LSB at -0.95 V and -0.4 LSB at +0.95 V, a gain change of about 0.08 % that the model does not see, because its decks drive the gates with their own phases. The sample switch bench shows no such change in the held value (hold error 0.60 against 0.57 mV at ff), so the shift comes from the timing of the hold edge against the rest of the converter, which we have not traced.
+
+The design that stays is the first round's, read with the new bench: `signoff sim signoff/newsar.toml sample_switch --corner tt,ss,ff --samples 0 -j 2 --out build/runs/sw_base2`, 2026-12-24.
+
+| Figure | tt 27 C | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|---|---|---|---|---|---|---|---|
+| oxide_ratio | 1.037 | 1.038 | 1.036 | 1.042 | 1.040 | 1.032 | 1.037 |
+| oxide_ratio_grid | 1.033 | 1.031 | 1.036 | 1.040 | 1.039 | 1.030 | 1.021 |
+| phase_ratio | 1.037 | 1.042 | 1.036 | 1.058 | 1.042 | 1.032 | 1.037 |
+| HD3 (dBFS) | -77.4 | -77.7 | -77.5 | -71.3 | -71.1 | -83.4 | -83.1 |
+| hold error (mV) | 0.37 | 0.37 | 0.46 | 0.28 | 0.81 | 0.52 | 0.57 |
+
+At ff, 85 C the grid hid 0.016 of the peak, so the first round's 1.021 there was low. The second round's cell changes without its clock_gen changes gave the same oxide figures within 0.001 and a hold error of 0.92 mV at ss, 85 C (build/runs/sw_h4), so they are held back too. At the ff_hot_low crossing the kept design gives 1.036 and HD3 -79.3 dBFS (`signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_base2_cross`).
+
 ## Status
 
-Open. sampling_oxide is missed at every corner, with 1.014 at tt, 1.019 at ss (-40 C) and 1.014 at ff in sw_h3 on the simulator's time points, against 1.033, 1.040 and 1.021 after the first round and 1.068 as first built. The phase nets now pass the rails by 1.1 to 1.7 % instead of 2.4 to 5.3 %. No single mechanism sets the figure any more. About ten nodes of the cell and the phase nets each pass a rail by 1 to 2 % for tens of picoseconds, mostly at track start, and every change that lowered one of them in the tables above raised another. The neutralizers also move sampleb inside clock_gen to 1.05 to 1.08 of vdda, a node that the bench does not count. Meeting the row needs each of these edges slowed or neutralized without breaking the order of the edges that the bootstrap sequence depends on, which is a larger redesign of the phase generation than this round.
+Open. sampling_oxide is missed at every corner. With the design as it stands the bench now reads 1.037 at tt, 1.042 at ss and 1.037 at ff on the simulator's time points, against 1.068 as first built. The phase nets of clock_gen set that figure (phase_ratio 1.032 to 1.058). The best figure reached is 1.014 at tt, 1.019 at ss and 1.014 at ff with the second round (sw_h3), which is held back because it turns model_fine_agreement at ff from 0.37 to 0.75 LSB. Landing it needs the converter's hold-edge timing with the neutralized phases traced and either matched in the model's decks or removed from the transistor codes. Beyond that, about ten nodes of the cell and the phase nets each pass a rail by 1 to 2 % for tens of picoseconds, mostly at track start, and every change that lowered one of them in the tables above raised another. The neutralizers also move sampleb inside clock_gen to 1.05 to 1.08 of vdda, a node the bench does not count.
