@@ -22,17 +22,17 @@ Runs of 2026-12-24, `signoff sim benches/crossings.toml BENCH --corner CROSSING`
 | preamp trim range | 26.7 mV | 41.3 mV | 32.3 mV | 21.1 mV | 40.2 mV |
 | bias start-up, 1 us after the ramp (0.95) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | sub-DAC through the bridge, 3 fF added (1.0 Cu) | 1.023 | 1.007 | 1.007 | 1.007 | 1.023 |
-| sampling HD3, 4 MHz (-63 dBFS) | -72.0 | -79.3 | -83.8 | -74.7 | -74.2 |
-| sampled differential error | 0.67 mV | 0.63 mV | 0.47 mV | 0.36 mV | 0.44 mV |
-| largest oxide voltage over vdda (1.0) | **1.079** | **1.036** | **1.055** | **1.048** | **1.059** |
+| sampling HD3, 4 MHz (-63 dBFS) | -71.1 | -79.3 | -83.4 | -73.7 | -80.9 |
+| sampled differential error | 0.81 mV | 0.63 mV | 0.52 mV | 0.32 mV | 0.45 mV |
+| largest oxide voltage over vdda (1.0) | **1.040** | **1.036** | **1.032** | **1.041** | **1.037** |
 
-Figures in bold miss their limit. The bridge figure depends only on the capacitor corner, so three crossings share one value. The sample switch figures at ff_hot_low are from the present cell, read on the simulator's time points (`signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_base2_cross`, 2026-12-24). At the other four crossings they are from the cell as first built, read on the 0.1 ns grid, and those runs have not been repeated.
+Figures in bold miss their limit. The bridge figure depends only on the capacitor corner, so three crossings share one value. The sample switch figures are from the present cell, with the oxide read on the simulator's time points (`signoff sim benches/crossings.toml sample_switch --corner ff_hot_low -j 2 --out build/runs/sw_base2_cross` and the same at the other four crossings into build/runs/sw_base2_cross4, 2026-12-24).
 
 ## What misses, and where it stands
 
 - Preamp gain at ff and 85 C: 3.70 at 1.62 V and 4.55 with high passives, against 4.48 at the ff sign-off corner. It is the same cause as the pending preamp_gain row (the pair's output conductance at 0.35 um), and stays with that row in signoff/pending.
 - Bias start-up at ff, 85 C with high resistors and capacitors was at 0.895 of its settled value 1 us after a 1 us ramp. It is mended, and the note on the bias sense device gives the cause and the fix.
 - Sampling HD3 at ff, 85 C and 1.62 V was -60.2 dBFS with the first cell, from leakage of the boost capacitor's refill device during the bench's long tracking. With the standard-vt refill device it is -79.3 dBFS and met (see the note on boost charge leakage).
-- Oxide voltage: 3.6 % above vdda at ff_hot_low with the present design, and 5 to 8 % at the other crossings with the first cell, for tens of picoseconds at the phase edges, as at the sign-off corners (row sampling_oxide, pending; see the note on oxide voltage above vdda).
+- Oxide voltage: 3.2 to 4.1 % above vdda at every crossing, for tens of picoseconds at the phase edges, as at the sign-off corners (row sampling_oxide, pending; see the note on oxide voltage above vdda). It was 5 to 8 % with the cell as first built.
 - The preamp's trim range is 21 mV at ss_passives_low (and 21 mV at the ss sign-off corner) against the plan's +/-30 mV budget. No row holds it; the five mismatch samples of the converter at ss trimmed to codes 24 to 50, at most 18 codes from mid-range, inside the 32 that the range allows. It is noted here and not listed.
 - The calibration gate's load figure at 85 C (65 fF, and 123 fF at ff_hot_low) is mostly the forward current of its pfet's drain junction at the top of the bench's ramp; see the note on calibration gate settling.
