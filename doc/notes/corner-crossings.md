@@ -14,12 +14,12 @@ Runs of 2026-12-24, `signoff sim benches/crossings.toml BENCH --corner CROSSING`
 
 | Figure (limit) | ss_hot_low | ff_hot_low | ff_cold_high | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| comparator resolve, both preamp settings (4 ns) | 1.77 ns | 0.69 ns | 0.48 ns | 2.22 ns | 0.57 ns |
+| comparator resolve, both preamp settings (4 ns) | 1.86 ns | 0.75 ns | 0.52 ns | 2.42 ns | 0.67 ns |
 | comparator wrong or late decisions (0) | 0 | 0 | 0 | 0 | 0 |
 | comparator noise in conversion (0.6 mV) | 0.289 mV | 0.415 mV | 0.254 mV | 0.226 mV | 0.368 mV |
 | comparator noise in measurement frames | 0.187 mV | 0.275 mV | 0.179 mV | 0.158 mV | 0.229 mV |
 | preamp gain, 0.4 to 0.9 V (6) | 6.64 | **3.70** | 6.26 | 7.84 | **4.55** |
-| preamp trim range | 26.7 mV | 41.3 mV | 32.3 mV | 21.1 mV | 40.2 mV |
+| preamp trim range (30 mV) | 35.8 mV | 45.6 mV | 37.2 mV | 31.7 mV | 43.5 mV |
 | bias start-up, 1 us after the ramp (0.95) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | sub-DAC through the bridge, 3 fF added (1.0 Cu) | 1.023 | 1.007 | 1.007 | 1.007 | 1.023 |
 | sampling HD3, 4 MHz (-63 dBFS) | -71.1 | -79.3 | -83.4 | -73.7 | -80.9 |
@@ -34,5 +34,5 @@ Figures in bold miss their limit. The bridge figure depends only on the capacito
 - Bias start-up at ff, 85 C with high resistors and capacitors was at 0.895 of its settled value 1 us after a 1 us ramp. It is mended, and the note on the bias sense device gives the cause and the fix.
 - Sampling HD3 at ff, 85 C and 1.62 V was -60.2 dBFS with the first cell, from leakage of the boost capacitor's refill device during the bench's long tracking. With the standard-vt refill device it is -79.3 dBFS and met (see the note on boost charge leakage).
 - Oxide voltage: 3.2 to 4.1 % above vdda at every crossing, for tens of picoseconds at the phase edges, as at the sign-off corners (row sampling_oxide, pending; see the note on oxide voltage above vdda). It was 5 to 8 % with the cell as first built.
-- The preamp's trim range is 21 mV at ss_passives_low (and 21 mV at the ss sign-off corner) against the plan's +/-30 mV budget. No row holds it; the five mismatch samples of the converter at ss trimmed to codes 24 to 50, at most 18 codes from mid-range, inside the 32 that the range allows. It is noted here and not listed.
+- The comparator and preamp rows above were run again after the trim units grew to 1 um by 14 um (`signoff sim benches/crossings.toml comparator --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high --samples 0 -j 2` and the same for preamp, 2026-12-24, commit 1d0570c). The trim range now holds the plan's +/-30 mV at every crossing; before, it was 21.1 mV at ss_passives_low (note on the preamp trim range). The noise rows were not run again after that change.
 - The calibration gate's load figure at 85 C (65 fF, and 123 fF at ff_hot_low) is mostly the forward current of its pfet's drain junction at the top of the bench's ramp; see the note on calibration gate settling.
