@@ -6,9 +6,9 @@ cases S1 to S3 from a second reading of it. Findings A1 to A7 come from the
 review of the first cut against the plan's second revision, and B1 to B5
 from the review of the third revision. All worked concrete cases by hand,
 with no simulation. Every case from R1 to A7 has a fix in the design as
-built. Of B1 to B5, B3 and B4 are fixed, B1 and B2 are open with the rows
-that cover them listed in signoff/pending, and B5 belongs to the I/Q pair,
-which is not built yet. The last column names the test or run that covers
+built. Of B1 to B5, B4 is fixed, B1, B2 and B3 (at ss) are open with the
+rows that cover them listed in signoff/pending, and B5 belongs to the I/Q
+pair, which is not built yet. The last column names the test or run that covers
 each case and says whether it has run. Figures of R1 to S3 come from the
 CI run of 2026-12-24 on a clean clone of commit 16c7e6a unless the row
 names another run; figures of A1 to B5 come from the runs of 2026-12-24
@@ -207,9 +207,9 @@ that each row names.
        the preamp is as before and its gain and margin rows are open.
      - The preamp bench prints the gain and the net load margin at every
        corner and temperature end, with an own row on the margin at ss,
-       -40 C over four mismatch samples (run in CI). Gain 4.48 at ff, 85 C
-       against 6, margin 0.048 to 0.085 against 0.3 (commit 2fd61c9). Open,
-       in signoff/pending with its recorded attempts.
+       -40 C over four mismatch samples (run in CI). Gain 4.52 at ff, 85 C
+       against 6, margin 0.053 to 0.093 against 0.3 (CI run of commit
+       24488ab). Open, in signoff/pending with its recorded attempts.
    * - B2
      - The planned oxide remedies miss where the excess is: the pull-down's
        channel charge at the hold edge, and the boost node's overshoot at
@@ -218,9 +218,10 @@ that each row names.
      - The capacitor bottom is held until the upper node has risen, and
        the pull-down has its own slow drive. No clamp.
      - sampling_oxide on the sample switch bench at every corner (run in
-       CI): 1.040 at ss, 1.033 at tt, 1.021 at ff (commit 570b1c1), down
-       from 1.068. Open, in signoff/pending: the phase nets from clock_gen
-       pass the rails by 2 to 5 %. sampling_hd3 is met at ss and at the
+       CI): 1.037 at tt, 1.042 at ss, 1.037 at ff, read on the simulator's
+       time points (CI run of commit 24488ab), against 1.068 first built.
+       Open, in signoff/pending: the phase nets from clock_gen pass the
+       rails by 2 to 5 %. sampling_hd3 is met at ss and at the
        ff, 85 C, 1.62 V crossing (-79.3 dBFS).
    * - B3
      - The model-agreement row had no margin, with a fine difference of
@@ -230,8 +231,11 @@ that each row names.
        plate, swept in a block simulation; fine codes are built alike on
        both sides from the residual.
      - Own row model_fine_agreement (at most 0.5 LSB) on the converter
-       bench at every corner (run in CI): 0.25, 0.42 and 0.14 LSB at tt,
-       ss and ff (commit 26daa17 merged with main). Met.
+       bench at every corner (run in CI): 0.098, 0.575 and 0.147 LSB at
+       tt, ss and ff (CI run of commit 24488ab). The trend with the input
+       is gone; at ss the transistors' measurement frames store C1 to C3
+       up to 0.25 LSB lower than the model, and the row is open in
+       signoff/pending.
    * - B4
      - A sub-DAC window of 1.06 to 1.08 Cu fails on mismatch alone.
      - serious
