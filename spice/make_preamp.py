@@ -51,7 +51,7 @@ L.append("* Each leg steers 2^k unit currents to outp when its bit is set and to
 L.append("* stays constant. One more unit always flows into outn, which balances the sides at code 32.")
 L.append("* The units are 1 um wide because narrow units drift against the 8 um reference device. With 0.42 um")
 L.append("* units the range at ff, 85 C was 1.9 times that at ss, -40 C, and with 1 um it is 1.4 times, so the")
-L.append("* step at ff, 85 C stays smaller for the same range. Their gates add about 15 pF to nbias.")
+L.append("* step at ff, 85 C stays smaller for the same range. Their gates add about 3.4 pF to nbias (cgg at 0.6 V, tt).")
 L.append(mos("balance", "outn", "nbias", "vss", "vss", "nfet_01v8", p['wunit'], p['lunit'], "one unit, always on"))
 unit_notes = {(5, 0): "14 um long for 32 mV of range at ss, -40 C",
               (0, 0): "one code is 0.9 to 1.4 mV at the input"}

@@ -10,7 +10,7 @@ One code moves one unit current from outn to outp, and its input-referred size i
 
 ## Fix
 
-The units are now 1 um by 14 um. The wider unit follows the reference device more closely, so the range at ff, 85 C is 1.4 times that at ss, -40 C, and 14 um sets the cold slow range just above 30 mV. Every leg is still built from repeated units, and the always-on balance unit has the same size. The units add about 15 pF of gate to nbias, and the bias still starts within its row (below).
+The units are now 1 um by 14 um. The wider unit follows the reference device more closely, so the range at ff, 85 C is 1.4 times that at ss, -40 C, and 14 um sets the cold slow range just above 30 mV. Every leg is still built from repeated units, and the always-on balance unit has the same size. The units add about 3.4 pF of gate to nbias (cgg of the 64 units at 0.6 V, tt, from an operating point of the device alone), and the bias still starts within its row (below).
 
 We chose the unit from scratch ngspice decks built from the corner headers that signoff writes, with the preamp bench cut down to codes 0, 31, 32 and 63, on 2026-12-24. They ran without the compatibility mode that signoff's runs select, so their ranges differ from the bench's by up to about 1 %.
 
