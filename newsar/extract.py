@@ -614,6 +614,16 @@ def extract_weights(run_dir, header, netlist, vref):
     return read_conversion_weights(run_dir, vref, logs)
 
 
+BLOCKS = ("weights", "charge", "tracking", "noise", "offset")
+
+
+def read_all(run_dir, vref, logs):
+    """Array, tracking and comparator from the finished block runs and their logs."""
+    printed(logs["tracking"], "tracking_done")
+    return (read_conversion_weights(run_dir, vref, logs), read_tracking(run_dir),
+            read_comparator(logs["noise"], logs["offset"]))
+
+
 def extract_all(run_dir, header, netlist, vref):
     decks = dict(weight_decks(header, netlist))
     decks.update({
@@ -621,7 +631,4 @@ def extract_all(run_dir, header, netlist, vref):
         "noise": noise_deck(header, netlist),
         "offset": offset_deck(header, netlist),
     })
-    logs = run_all(run_dir, decks)
-    printed(logs["tracking"], "tracking_done")
-    return (read_conversion_weights(run_dir, vref, logs), read_tracking(run_dir),
-            read_comparator(logs["noise"], logs["offset"]))
+    return read_all(run_dir, vref, run_all(run_dir, decks))

@@ -781,9 +781,8 @@ def scaled_sub_dac(array, scale):
 
 
 def calibrated_dnl(analog):
-    converter = Converter(analog)
-    linearity = spectrum.ramp_linearity(converter.codes(ramp_inputs()))
-    return linearity.dnl_worst, linearity.missing + linearity.unreached, converter
+    linearity = spectrum.ramp_linearity(Converter(analog).codes(ramp_inputs()))
+    return linearity.dnl_worst, linearity.missing + linearity.unreached
 
 
 def worst_codes(linearity, count=3):
@@ -794,16 +793,13 @@ def worst_codes(linearity, count=3):
 def read_block_results(run_dir):
     """Array, tracking, comparator and vref of one finished model run, from the files it left."""
     run_dir = Path(run_dir)
-    logs = {name: (run_dir / (name + ".log")).read_text(errors="replace")
-            for name in ("weights", "charge", "noise", "offset")}
+    logs = {name: (run_dir / (name + ".log")).read_text(errors="replace") for name in extract.BLOCKS}
     header = run_dir / "header.spice"
     vref = extract.header_parameter(header, "vref")
     temperature = re.search(r"^\.temp\s+(\S+)", header.read_text(), flags=re.MULTILINE)
     if not temperature:
         raise MeasurementError("%s sets no temperature" % header)
-    array = extract.read_conversion_weights(run_dir, vref, logs)
-    return (array, extract.read_tracking(run_dir), extract.read_comparator(logs["noise"], logs["offset"]), vref,
-            float(temperature.group(1)))
+    return extract.read_all(run_dir, vref, logs) + (vref, float(temperature.group(1)))
 
 
 def sweep(argv):

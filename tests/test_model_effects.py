@@ -255,7 +255,8 @@ def c2_regions(inputs_v):
 C2_HEAVY_MISS = pytest.mark.xfail(reason="listed miss c2_heavy_calibrated_dnl", strict=False)
 
 
-@pytest.mark.parametrize("extra_lsb", [pytest.param(1.0, marks=C2_HEAVY_MISS), pytest.param(-1.0, marks=C2_HEAVY_MISS)])
+@C2_HEAVY_MISS
+@pytest.mark.parametrize("extra_lsb", [1.0, -1.0])
 def test_one_capacitor_error_alone_gives_its_dnl_and_calibration_removes_it(extra_lsb):
     without = alone("capacitor_errors")
     reference = model.front_end(block_array(), without=without)
