@@ -12,4 +12,4 @@ array: array-gds
 	signoff run $(ARRAY_CONFIG)
 
 array-figure: array-gds
-	$(PYTHON_EXE) layout/plot_array.py
+	$(PYTHON_EXE) layout/plot.py dac_array

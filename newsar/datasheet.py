@@ -986,7 +986,7 @@ def render(data, out):
     add("")
     add("![Drawn capacitor array](%s)" % relative(data["dac_array_png"], out))
     add("")
-    add("*Drawn by `make array-figure` (layout/plot_array.py) from the GDS of `make array-gds`.*")
+    add("*Drawn by `make array-figure` (layout/plot.py) from the GDS of `make array-gds`.*")
     add("")
 
     # timing

@@ -150,7 +150,7 @@ The arrays are drawn in common centroid by layout/dac_array.py. One array covers
 
 ![Drawn capacitor array](dac_array.png)
 
-*Drawn by `make array-figure` (layout/plot_array.py) from the GDS of `make array-gds`.*
+*Drawn by `make array-figure` (layout/plot.py) from the GDS of `make array-gds`.*
 
 ## Timing
 

@@ -4,7 +4,7 @@ The array is drawn by one klayout.db script, `layout/dac_array.py`, which writes
 
 ![Drawn array](../dac_array.png)
 
-The figure was made by `layout/plot_array.py` (`make array-figure`, 2026-12-24). Metal2 is drawn over the capm plates there so that the bottom lines show, although it lies below them.
+The figure was made by `layout/plot.py` (`make array-figure`, 2026-12-24). Metal2 is drawn over the capm plates there so that the bottom lines show, although it lies below them.
 
 ## Placement
 
