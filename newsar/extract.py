@@ -1,7 +1,9 @@
 """Block simulations in ngspice that give the behavioural model its parameters."""
 
 import math
+import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,8 +13,16 @@ import numpy as np
 from newsar.measure import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-WIRES = ROOT / "spice" / "wire_loads.spice"
-NOISE_DECK = ROOT / "benches" / "comparator_noise.sp"
+BENCHES = ROOT / "benches"
+NOISE_DECK = BENCHES / "comparator_noise.sp"
+INCLUDES = (BENCHES / "model_front_end.spice", ROOT / "spice" / "wire_loads.spice")
+DECKS = {
+    "weights": "model_weights.sp",
+    "charge": "model_charge.sp",
+    "tracking": "model_tracking.sp",
+    "noise": "model_noise.sp",
+    "offset": "model_offset.sp",
+}
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 NGSPICE_ERROR = re.compile(r"^(Error|ERROR)\b|\berror:|Timestep too small|singular matrix", re.MULTILINE)
 BOLTZMANN = 1.380649e-23
@@ -38,10 +48,10 @@ SWEEP_LOW_V = 0.3
 SWEEP_HIGH_V = 1.5
 
 # STEP TIMING
-# The top plates float from 8 ns. Each bottom plate is lowered for 3 ns and
-# restored for 3 ns, and the top plate is read before, during and after, so a
-# slow drift from switch leakage cancels.
-FLOAT_START = 8e-9
+# The instants here are written out in the decks under benches/ and must be
+# changed with them. The top plates float from 8 ns. Each bottom plate is
+# lowered for 3 ns and restored for 3 ns, and the top plate is read before,
+# during and after, so a slow drift from switch leakage cancels.
 FIRST_STEP = 12e-9
 STEP_PERIOD = 6e-9
 STEP_LOW = 3e-9
@@ -57,18 +67,13 @@ TRACK_STOP = 1050e-9
 
 # HOLD TIMING
 # Each DC input is tracked for two cycles and held for one, as the input gate
-# sees it in conversion, and read 4 ns into the hold. The input moves 5 ns into
-# the hold. charge falls just ahead of on and rises 0.35 ns after onb, as
-# clock_gen makes it.
+# sees it in conversion, and read 4 ns into the hold, before the input moves.
 CYCLE = 9.62e-9
 HOLD_INPUTS_V = np.linspace(-0.95, 0.95, 9)
 HOLD_FIRST = 2 * CYCLE
 HOLD_PERIOD = 3 * CYCLE
 HOLD_READ = 4e-9
-HOLD_STEP = 5e-9
 HOLD_ORDER = 3
-TONE_GATE = 290e-9
-EDGE = 0.08e-9
 
 
 @dataclass
@@ -110,14 +115,37 @@ class Comparator:
 
 # NGSPICE
 
-def run_deck(run_dir, name, text):
-    """Start one ngspice run, one thread, in run_dir. Returns the running process."""
+def noise_deck():
+    """benches/comparator_noise.sp with the header and netlist after its title, as signoff runs it."""
+    title, body = NOISE_DECK.read_text().split("\n", 1)
+    return "\n".join([title, ".include header.spice", ".include netlist.spice", body])
+
+
+def place(run_dir, header, netlist):
+    """Fill run_dir with the decks and what they include: the corner's header and netlist by fixed names."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / (name + ".sp")).write_text(text)
-    log = open(run_dir / (name + ".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=run_dir, stdout=log,
+    for name, target in (("header.spice", header), ("netlist.spice", netlist)):
+        link = run_dir / name
+        target = Path(target).resolve()
+        if link.resolve() == target:
+            continue
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(os.path.relpath(target, run_dir.resolve()))
+    for source in INCLUDES:
+        shutil.copyfile(source, run_dir / source.name)
+    for name, deck in DECKS.items():
+        if name != "noise":
+            shutil.copyfile(BENCHES / deck, run_dir / deck)
+    (run_dir / DECKS["noise"]).write_text(noise_deck())
+
+
+def run_deck(run_dir, name):
+    """Start the deck of one block, one thread, in run_dir. Returns the running process."""
+    log = open(Path(run_dir) / (name + ".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", DECKS[name]], cwd=run_dir, stdout=log,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     process.log_file = log
     return process
@@ -136,15 +164,15 @@ def finish(run_dir, name, process):
     return text
 
 
-def run_all(run_dir, decks, parallel=2):
-    """Run {name: text} at most `parallel` at a time; returns {name: log text}."""
+def run_all(run_dir, names, parallel=2):
+    """Run the decks of the named blocks at most `parallel` at a time; returns {name: log text}."""
     logs = {}
-    pending = list(decks.items())
+    pending = list(names)
     running = []
     while pending or running:
         while pending and len(running) < parallel:
-            name, text = pending.pop(0)
-            running.append((name, run_deck(run_dir, name, text)))
+            name = pending.pop(0)
+            running.append((name, run_deck(run_dir, name)))
         name, process = running.pop(0)
         logs[name] = finish(run_dir, name, process)
     return logs
@@ -170,118 +198,7 @@ def header_parameter(header, name):
     return float(match.group(1))
 
 
-def opening(title, header, netlist):
-    return "\n".join([title, ".include %s" % header, ".include %s" % netlist, ".include %s" % WIRES, ""])
-
-
-# COMMON FRONT END
-# Both arrays with their real top-plate load: the input and calibration
-# sampling switches, and the preamplifier with its bias and latch.
-
-FRONT_END = """
-* SUPPLIES
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
-vvref vref 0 {vref}
-vvcm vcm 0 %(cm)g
-
-* CALIBRATION GATES OFF
-vcon cons 0 0
-rcon cons con 50
-vconb conbs 0 {vdd}
-rconb conbs conb 50
-xcalp vcm topp con conb vdda 0 cal_switch
-xcaln vcm topn con conb vdda 0 cal_switch
-
-* ARRAYS
-xswp inp topp on onb %(charge)s vdda 0 sample_switch
-xswn inn topn on onb %(charge)s vdda 0 sample_switch
-xarrp topp subp %(plates_p)s 0 dac_array
-xarrn topn subn %(plates_n)s 0 dac_array
-xresetp subp rstb vref vdda sub_reset
-xresetn subn rstb vref vdda sub_reset
-
-* COMPARATOR AT TRIM 32 WITH THE LATCH IN RESET
-vtrimhi trimhi 0 {vddd}
-vtrimlo trimlo 0 0
-xbias pbias nbias vdda 0 bias
-xpre topp topn outp outn trimhi trimlo trimlo trimlo trimlo trimlo trimlo pbias nbias vdda 0 preamp
-vclk clks 0 0
-rclk clks clk 50
-xlatch outp outn clk q qb vdda 0 latch
-xwires topp topn subp subn outp outn q clk 0 wire_loads
-"""
-
-
-def top_plate_record(analysis, name):
-    """Control block that runs one transient and writes both top plates to NAME.dat."""
-    return """
-.control
-set num_threads=1
-save topp topn
-%s
-linearize topp topn
-wrdata %s.dat v(topp) v(topn)
-echo "%s_done = 1"
-quit
-.endc
-.end
-""" % (analysis, name, name)
-
-
-def plate_nodes(side, driven=True):
-    return " ".join(("%s%s" % (plate, side)) if driven else "vref" for plate in PLATES)
-
-
 # (a) CAPACITOR WEIGHTS
-
-# The input pins sit at the common mode. The sub nodes are reset until 6 ns
-# and the input gates open at 8 ns, so the top plates float after that.
-RESET_AND_FLOAT = """
-* RESET AND FLOAT
-rinp vcm inp 50
-rinn vcm inn 50
-vons ons 0 pwl(0 {vdd} 7.9n {vdd} 8n 0)
-ron ons on 50
-vonbs onbs 0 pwl(0 0 7.9n 0 8n {vdd})
-ronb onbs onb 50
-vrstb rstbs 0 pwl(0 0 5.9n 0 6n {vdd})
-rrstb rstbs rstb 50
-"""
-
-
-def weights_deck(header, netlist, name="weights"):
-    cm = VCM
-    lines = [opening("model weights: top-plate step of every capacitor of both arrays, top plates at %g V" % cm,
-                     header, netlist)]
-    # charge follows onb: low while the input gates track until 8 ns, high once they hold
-    lines.append(FRONT_END % {"plates_p": plate_nodes("p"), "plates_n": plate_nodes("n"), "cm": cm,
-                              "charge": "onb"})
-    lines.append(RESET_AND_FLOAT)
-    lines.append("""
-* BOTTOM-PLATE STEPS
-""")
-    index = 0
-    for side in SIDES:
-        for plate in PLATES:
-            start = FIRST_STEP + index * STEP_PERIOD
-            lines.append("v%s%s %s%ss 0 pwl(0 {vref} %.4gn {vref} %.4gn 0 %.4gn 0 %.4gn {vref})" % (
-                plate, side, plate, side, start * 1e9, (start + 0.1e-9) * 1e9,
-                (start + STEP_LOW) * 1e9, (start + STEP_LOW + 0.1e-9) * 1e9))
-            lines.append("r%s%s %s%ss %s%s 50" % (plate, side, plate, side, plate, side))
-            index += 1
-
-    # known charge into each top plate in turn, for the top-plate capacitance
-    charge_start = FIRST_STEP + index * STEP_PERIOD
-    for number, side in enumerate(SIDES):
-        start = charge_start + number * 2 * CHARGE_TIME
-        lines.append("iq%s 0 top%s pwl(0 0 %.4gn 0 %.4gn %g %.4gn %g %.4gn 0)" % (
-            side, side, start * 1e9, (start + 0.1e-9) * 1e9, CHARGE_CURRENT,
-            (start + CHARGE_TIME) * 1e9, CHARGE_CURRENT, (start + CHARGE_TIME + 0.1e-9) * 1e9))
-    stop = charge_start + 4 * CHARGE_TIME + 2e-9
-    lines.append(top_plate_record("tran 20p %.4gn" % (stop * 1e9), name))
-    return "\n".join(lines)
-
 
 def read_weights(run_dir, vref, name="weights"):
     waves = read_wrdata(Path(run_dir) / (name + ".dat"), ["topp", "topn"])
@@ -325,59 +242,7 @@ def read_weights(run_dir, vref, name="weights"):
 
 # (b) COMPARATOR NOISE AND OFFSET
 
-def noise_deck(header, netlist):
-    """benches/comparator_noise.sp on this corner, fed from the header's supply values."""
-    title, body = NOISE_DECK.read_text().split("\n", 1)
-    return opening(title, header, netlist) + body
-
-
 OFFSET_CODES = (0, 32, 63)
-
-
-def offset_deck(header, netlist):
-    vddd = header_parameter(header, "vddd")
-    lines = [opening("model offset: preamplifier input offset and trim step from the operating point",
-                     header, netlist)]
-    lines.append("""
-* SUPPLIES
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
-
-* INPUTS AT 0.9 V COMMON MODE
-vcm cm 0 0.9
-vdiff drivep cm 0 ac 1
-rdrivep drivep inp 50
-rdriven cm inn 50
-
-* TRIM BITS, SET FROM THE CONTROL BLOCK
-""")
-    for bit in range(6):
-        lines.append("vt%d trim%d 0 0" % (bit, bit))
-    lines.append("""
-* PREAMP WITH THE LATCH IN RESET
-xbias pbias nbias vdda 0 bias
-xpre inp inn outp outn trim5 trim4 trim3 trim2 trim1 trim0 0 pbias nbias vdda 0 preamp
-vclk clks 0 0
-rclk clks clk 50
-xlatch outp outn clk q qb vdda 0 latch
-
-.control
-set num_threads=1
-save outp outn
-ac lin 1 1e3 1e3
-let gain = mag(v(outp) - v(outn))
-echo "gain = $&gain"
-destroy all
-""")
-    for code in OFFSET_CODES:
-        for bit in range(6):
-            lines.append("alter vt%d dc = %g" % (bit, vddd if code >> bit & 1 else 0.0))
-        lines.append("op")
-        lines.append("let out_%d = v(outp) - v(outn)" % code)
-        lines.append('echo "out_%d = $&out_%d"' % (code, code))
-        lines.append("destroy all")
-    lines.append("quit\n.endc\n.end\n")
-    return "\n".join(lines)
 
 
 def read_comparator(noise_log, offset_log):
@@ -399,66 +264,6 @@ def read_comparator(noise_log, offset_log):
 
 def hold_starts():
     return [HOLD_FIRST + index * HOLD_PERIOD + 2 * CYCLE for index in range(len(HOLD_INPUTS_V))]
-
-
-def pwl(points):
-    return "pwl(" + " ".join("%.5gn %.6g" % (moment * 1e9, value) for moment, value in points) + ")"
-
-
-def phase_sources(vdd):
-    """on, onb and charge of the DC holds and the tone, each through 50 ohm."""
-    on, onb, charge = [(0, 0)], [(0, vdd)], [(0, vdd)]
-    for hold in hold_starts():
-        track = hold - 2 * CYCLE
-        on += [(track, 0), (track + EDGE, vdd), (hold, vdd), (hold + EDGE, 0)]
-        onb += [(track, vdd), (track + EDGE, 0), (hold + 0.05e-9, 0), (hold + 0.05e-9 + EDGE, vdd)]
-        charge += [(track - 0.1e-9, vdd), (track - 0.1e-9 + EDGE, 0), (hold + 0.35e-9, 0),
-                   (hold + 0.35e-9 + EDGE, vdd)]
-    on += [(TONE_GATE, 0), (TONE_GATE + EDGE, vdd)]
-    onb += [(TONE_GATE, vdd), (TONE_GATE + EDGE, 0)]
-    charge += [(TONE_GATE - 0.1e-9, vdd), (TONE_GATE - 0.1e-9 + EDGE, 0)]
-    lines = []
-    for name, points in (("on", on), ("onb", onb), ("charge", charge)):
-        lines.append("v%ss %ss 0 %s" % (name, name, pwl(points)))
-        lines.append("r%s %ss %s 50" % (name, name, name))
-    return "\n".join(lines)
-
-
-def input_sources():
-    """DC holds from -0.95 to +0.95 V, then the full-scale tone, each pin through 50 ohm."""
-    lines = []
-    for side, sign in (("p", 1.0), ("n", -1.0)):
-        points = [(0, sign * HOLD_INPUTS_V[0] / 2)]
-        for index, hold in enumerate(hold_starts()):
-            following = HOLD_INPUTS_V[index + 1] if index + 1 < len(HOLD_INPUTS_V) else 0.0
-            points += [(hold + HOLD_STEP, sign * HOLD_INPUTS_V[index] / 2),
-                       (hold + HOLD_STEP + 0.2e-9, sign * following / 2)]
-        lines.append("vdc%s dc%s 0 %s" % (side, side, pwl(points)))
-        lines.append("vin%s s%s dc%s sin(0.9 %g %g %gn)" % (side, side, side, sign * TONE_AMPLITUDE,
-                                                           TONE_HZ, TONE_START * 1e9))
-        lines.append("rin%s s%s in%s 50" % (side, side, side))
-    return "\n".join(lines)
-
-
-def tracking_deck(header, netlist):
-    lines = [opening("model tracking: sampling switches into the arrays, DC holds and a 4 MHz full-scale tone",
-                     header, netlist)]
-    # the boost capacitors get their own charge phase here, with clock_gen's timing
-    lines.append(FRONT_END % {"plates_p": plate_nodes("p", False), "plates_n": plate_nodes("n", False), "cm": VCM,
-                              "charge": "charge"})
-    lines.append("""
-* INPUT GATE PHASES, SUB NODES HELD AT VREF
-%(phases)s
-vrstb rstbs 0 0
-rrstb rstbs rstb 50
-
-* DC HOLDS, THEN THE FULL-SCALE TONE
-%(inputs)s
-
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13
-""" % {"phases": phase_sources(header_parameter(header, "vdd")), "inputs": input_sources()})
-    lines.append(top_plate_record("tran 0.1n %gn 0 0.1n" % (TRACK_STOP * 1e9), "tracking"))
-    return "\n".join(lines)
 
 
 def harmonic(values, time, order):
@@ -533,27 +338,6 @@ def sweep_segments():
     return segments
 
 
-def charge_deck(header, netlist):
-    lines = [opening("model top-plate charge: each top plate swept from about 0.3 to 1.5 V by a known current",
-                     header, netlist)]
-    lines.append(FRONT_END % {"plates_p": plate_nodes("p", False), "plates_n": plate_nodes("n", False), "cm": VCM,
-                              "charge": "onb"})
-    lines.append(RESET_AND_FLOAT)
-    lines.append("""
-* SWEEP CURRENTS
-""")
-    stop = 0.0
-    for side, segments in sweep_segments().items():
-        points = [(0.0, 0.0)]
-        for begin, end, current in segments:
-            points += [(begin, points[-1][1]), (begin + 0.2e-9, current)]
-            stop = end
-        points += [(stop, points[-1][1]), (stop + 0.2e-9, 0.0)]
-        lines.append("isweep%s 0 top%s %s" % (side, side, pwl(points)))
-    lines.append(top_plate_record("tran 0.1n %gn" % ((stop + 2e-9) * 1e9), "charge"))
-    return "\n".join(lines)
-
-
 def read_charge(run_dir):
     """Each side's top-plate charge against its own voltage, in volts of its capacitance at 0.9 V.
 
@@ -596,10 +380,6 @@ def read_charge(run_dir):
 
 # ALL BLOCKS
 
-def weight_decks(header, netlist):
-    return {"weights": weights_deck(header, netlist), "charge": charge_deck(header, netlist)}
-
-
 def read_conversion_weights(run_dir, vref, logs):
     for name in ("weights", "charge"):
         printed(logs[name], name + "_done")
@@ -609,12 +389,7 @@ def read_conversion_weights(run_dir, vref, logs):
     return array
 
 
-def extract_weights(run_dir, header, netlist, vref):
-    logs = run_all(run_dir, weight_decks(header, netlist))
-    return read_conversion_weights(run_dir, vref, logs)
-
-
-BLOCKS = ("weights", "charge", "tracking", "noise", "offset")
+BLOCKS = tuple(DECKS)
 
 
 def read_all(run_dir, vref, logs):
@@ -625,10 +400,5 @@ def read_all(run_dir, vref, logs):
 
 
 def extract_all(run_dir, header, netlist, vref):
-    decks = dict(weight_decks(header, netlist))
-    decks.update({
-        "tracking": tracking_deck(header, netlist),
-        "noise": noise_deck(header, netlist),
-        "offset": offset_deck(header, netlist),
-    })
-    return read_all(run_dir, vref, run_all(run_dir, decks))
+    place(run_dir, header, netlist)
+    return read_all(run_dir, vref, run_all(run_dir, BLOCKS))
