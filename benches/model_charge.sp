@@ -9,10 +9,10 @@ model top-plate charge: each top plate swept from about 0.3 to 1.5 V by a known 
 .include model_front_end.spice
 
 * FRONT END
-xfront inp inn topp topn on onb onb rstb vref vcm
+xfront inp inn topp topn sample rstb vref vcm
 + vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 + vref vref vref vref vref vref vref vref vref vref vref vref vref vref model_front_end
-xfloat inp inn on onb rstb vcm model_float
+xfloat inp inn sample rstb vcm model_float
 
 * SWEEP CURRENTS
 * Each plate is taken down for 160 ns, up for 320 ns and back for 160 ns

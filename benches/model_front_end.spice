@@ -1,4 +1,4 @@
-.subckt model_front_end inp inn topp topn on onb charge rstb vref vcm
+.subckt model_front_end inp inn topp topn sample rstb vref vcm
 + b1p b2p b3p b4p b5p b6p b7p bs4p bs2p bs1p bsxp bstap bstbp bsqp
 + b1n b2n b3n b4n b5n b6n b7n bs4n bs2n bs1n bsxn bstan bstbn bsqn
 
@@ -8,11 +8,15 @@ vvddd vddd 0 {vddd}
 vvref vref 0 {vref}
 vvcm vcm 0 0.9
 
+* GATE PHASES
+* The sampling and calibration gates come from clock_gen, with sample buffered
+* as in the core. The sub-node reset stays with the deck, so clock_gen's own
+* rstb is left open.
+vidle idle 0 0
+xbufsample sample 0 0 vddd vddd sample_a sky130_fd_sc_hd__buf_2
+xclk idle sample_a idle idle clk_ctrl latch_clk on onb charge con conb rstb_gen vdda 0 clock_gen
+
 * CALIBRATION GATES OFF
-vcon cons 0 0
-rcon cons con 50
-vconb conbs 0 {vdd}
-rconb conbs conb 50
 xcalp vcm topp con conb vdda 0 cal_switch
 xcaln vcm topn con conb vdda 0 cal_switch
 
@@ -37,14 +41,12 @@ xwires topp topn subp subn outp outn q clk 0 wire_loads
 
 * RESET AND FLOAT
 * Both inputs sit at the common mode. The sub nodes are reset until 6 ns and
-* the input gates open at 8 ns, so the top plates float from then on.
-.subckt model_float inp inn on onb rstb vcm
+* sample falls at 8 ns, so the top plates float from then on.
+.subckt model_float inp inn sample rstb vcm
 rinp vcm inp 50
 rinn vcm inn 50
-vons ons 0 pwl(0 {vdd} 7.9n {vdd} 8n 0)
-ron ons on 50
-vonbs onbs 0 pwl(0 0 7.9n 0 8n {vdd})
-ronb onbs onb 50
+vsamples samples 0 pwl(0 {vddd} 7.92n {vddd} 8n 0)
+rsample samples sample 50
 vrstb rstbs 0 pwl(0 0 5.9n 0 6n {vdd})
 rrstb rstbs rstb 50
 .ends model_float

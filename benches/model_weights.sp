@@ -9,11 +9,10 @@ model weights: top-plate step of every capacitor of both arrays, top plates at 0
 .include model_front_end.spice
 
 * FRONT END
-* The boost capacitors charge with onb here, low while the gates track.
-xfront inp inn topp topn on onb onb rstb vref vcm
+xfront inp inn topp topn sample rstb vref vcm
 + b1p b2p b3p b4p b5p b6p b7p bs4p bs2p bs1p bsxp bstap bstbp bsqp
 + b1n b2n b3n b4n b5n b6n b7n bs4n bs2n bs1n bsxn bstan bstbn bsqn model_front_end
-xfloat inp inn on onb rstb vcm model_float
+xfloat inp inn sample rstb vcm model_float
 
 * BOTTOM-PLATE STEPS
 * One plate at a time, every 6 ns from 12 ns, p side first.

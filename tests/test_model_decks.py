@@ -104,8 +104,8 @@ def test_sweep_currents_follow_their_segments():
             assert any(time == pytest.approx(end) for time, _ in points)
 
 
-def test_input_gates_hold_where_the_holds_are_read():
-    holds = falls(pwl_points(deck("tracking"), "vons"))
+def test_sample_holds_where_the_holds_are_read():
+    holds = falls(pwl_points(deck("tracking"), "vsamples"))
     assert holds == pytest.approx(extract.hold_starts(), abs=1e-12)
 
 
