@@ -26,6 +26,6 @@ DNL, INL and missing codes come from the histogram of a uniform ramp of 2^20 con
 
 The log and model_details.txt also hold the ideal-array DNL (dnl_ideal_lsb, whole-unit capacitors with this sample's sub unit and exactly stored weights) and each stored weight's error against the block simulation, on the code scale that C7 sets (c1_error_lsb, c2_error_lsb, c3_error_lsb, sub_unit_error_lsb).
 
-`newsar.model.dc_codes(array, vref, inputs_v)` returns the noiseless, calibrated codes for the given DC inputs on the weights of an array simulation, and `dc_fine_codes` the same codes before the controller's final shift. The converter bench runs the weight simulation alone in its own `model_weights` folder and passes the result. The effects that the front end is built from, and how each is switched off, are in the note on model effects.
+`newsar.model.dc_codes(array, vref, inputs_v)` returns the noiseless, calibrated codes for the given DC inputs on the weights of an array simulation, and `dc_fine_codes` the same codes before the controller's final shift. The converter bench runs the same block decks as the model bench, in its own `model_blocks` folder, and passes their results. The effects that the front end is built from, and how each is switched off, are in the note on model effects.
 
 Note that ngspice draws mismatch per instance in netlist order, so the weight simulation sees a draw of the same seed but not the devices of the whole-converter netlist.

@@ -22,7 +22,7 @@ The same decks without the preamplifier gave 452.96 and 451.84 mV at 0 and 0.95 
 
 ## Fix
 
-- The model's block simulations sweep each top plate from about 0.3 to 1.5 V with a 10 uA current, the other plate floating at 0.9 V, and store each plate's charge against its own voltage (newsar/extract.py, charge deck). This replaces the weight transient at 0.41 V and the common-mode interpolation of the steps.
+- The model's block simulations sweep each top plate from about 0.3 to 1.5 V with a 10 uA current, the other plate floating at 0.9 V, and store each plate's charge against its own voltage (benches/model_charge.sp). This replaces the weight transient at 0.41 V and the common-mode interpolation of the steps.
 - The model keeps each plate's own voltage and lowers a capacitor by the charge of its step at 0.9 V, taken from that plate's curve at the voltage where the step happens. The effect is named top_plate_charge and can be switched off.
 - The agreement runs the model with every effect but the noise, so the held error of the sampling switches and the comparator offset take part.
 - The fine code was compared with the middle of the transistor code, which carries up to half an LSB of the transistor's own rounding. Both fine codes are now built the same way: the code bias at its reset value, the weights of the first ten decisions, and the residual before the eleventh decision in code LSB. The transistor's decisions are read from which top plate fell, and its weights from the registers that the co-simulation prints. The comparator offset drops out of both, as the calibration removes it.
