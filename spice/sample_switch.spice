@@ -1,15 +1,15 @@
-.subckt sample_switch in top on onb charge vdda vss wn=2 wp=1
+.subckt sample_switch in top on onb charge vdda vss
 
 * TRANSMISSION GATE
-xmn in gate top vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ boosted, so 2 um holds HD3 near -72 dBFS at ss
-xmp in onb top vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ shortest length the lvt pfet allows, small for the top-plate load
+xmn in gate top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boosted, so 2 um holds HD3 near -72 dBFS at ss
+xmp in onb top vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shortest length the lvt pfet allows, small for the top-plate load
 
 * HALF-SIZE DUMMIES
 * The nfet dummy has a plain onb drive. It takes back less charge than the
 * boosted gate releases, and the rest is a common-mode shift near -0.3 mV
 * with a gain error of about 0.04 %, both well inside the sampling budget.
-xdn top onb top vss sky130_fd_pr__nfet_01v8_lvt w={wn/2} l=0.15 ad={0.29*wn/2} as={0.29*wn/2} pd={2*(wn/2+0.29)} ps={2*(wn/2+0.29)}
-xdp top on top vdda sky130_fd_pr__pfet_01v8_lvt w={wp/2} l=0.35 ad={0.29*wp/2} as={0.29*wp/2} pd={2*(wp/2+0.29)} ps={2*(wp/2+0.29)}
+xdn top onb top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp top on top vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BOOST CAPACITOR
 xcb boost bottom sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, eight times the boosted nodes, for 88 % of vdda on the gate
