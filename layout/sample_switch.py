@@ -57,7 +57,7 @@ CAPS = {
     "xfastcap": (2, "fast", "vss", 0),
     "xdropcap": (1.5, "drop", "vss", 5500),
     "xkick": (1.5, "onb", "control", 22500),
-    "xcb": (8, "boost", "bottom", 28000),
+    "xcb": (11, "boost", "bottom", 28000),
     "xdelay": (3, "slow", "vss", 74500),
 }
 
@@ -242,14 +242,12 @@ def main():
         y = track_y[net]
         rect(MET3, left, y - TRACK_WIDTH // 2, right, y + TRACK_WIDTH // 2)
         if net in PORTS:
-            drawing.label(MET3, net, left + 150, y)
+            drawing.label(MET3, net, min(left + 150 + 2500 * PORTS.index(net), right - 150), y)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     box = drawing.cell.dbbox()
     print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um")
-    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
-        print(f"  {net:8s} {left / 1000:7.2f} {right / 1000:7.2f}")
 
 
 if __name__ == "__main__":
