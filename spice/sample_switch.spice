@@ -12,7 +12,7 @@ xdn top onb top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xdp top on top vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BOOST CAPACITOR
-xcb boost bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 250 fF, for 84 to 85 % of vdda on the gate at ss once the wiring and the boost well are extracted
+xcb boost bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 250 fF, for 84 to 85 % of vdda on the gate at ss with the extracted parasitics
 xin in upper bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only carries the bottom plate and its parasitics
 xbottom bottom charge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcharge vdda upper boost boost sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt, the lvt device leaks the boost away over long tracking at ff and 85 C
