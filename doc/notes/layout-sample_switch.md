@@ -1,0 +1,92 @@
+# Drawn sampling switch
+
+The sampling switch is drawn by one klayout.db script, `layout/sample_switch.py`, which writes `build/gds/sample_switch.gds` with top cell sample_switch. The transistors and MIM capacitors come from the kit's own Magic generators, and the script places them and draws every well, wire and via itself. `make switch` draws the cell and runs `signoff run signoff/sample_switch.toml`, which checks DRC (KLayout and Magic), LVS and the capacitance-only extraction, then runs the sample switch bench on the extracted switch and the extracted array. In signoff/newsar.toml the switch has its layout key, so every converter and model run uses the extracted cell.
+
+![Drawn sampling switch](../sample_switch.png)
+
+The figure was made by `make switch-figure` (2026-12-25).
+
+## Floorplan
+
+The 29 transistors stand in one row, each in its own tap ring from the generator, with 0.7 um between rings. Above the row runs one channel of eleven metal3 tracks at 1 um pitch, and the five MIM capacitors sit above the channel.
+
+- The top-plate devices (xmn, xdn, xdp, xmp) are neighbours, with each dummy beside its device, so the top track is 9 um long.
+- The gate pull-down (xoff1, xoff2) and the follower pair stand on one side of the boost pfets and xmn on the other, so the gate track is 21 um long and the boost track 8 um.
+- The four pfets on the boost node share one drawn nwell, tied to boost through one ring. xdp and xmp share a well on vdda, as do each pair of inverter pfets.
+- Each inverter pair stands next to the device it drives (drop beside xoff2, hold beside xhold2), and its MIM load sits above it.
+- The 11 um boost capacitor sits over the boost pfets, and the kick capacitor over the follower pair.
+- The nfets sit on the substrate, which is tied to vss through the ring of xbottom only.
+
+## Wiring
+
+- Every device has one gate contact, on top. The gate climbs straight up on metal2, and drain and source step out 0.55 um sideways on metal2 before they climb, so the three climbs never meet.
+- Each climb ends in a via2 on its net's track. Nets whose spans do not meet share a track, and the script refuses a track assignment where two spans come closer than 0.6 um.
+- The nearest tracks carry the boosted nodes and the top plate (gate, boost, top, upper). The vss and vdda tracks run between bottom, onb and on, to keep the phase nets apart.
+- The capacitors drop onto their tracks on metal4.
+- Every port (in, top, on, onb, charge, vdda, vss) is labelled on its metal3 track in the top cell.
+
+The subcircuit no longer takes wn and wp, because no deck set them and the drawing has one size. The schematic now gives xmn 2 um, xmp 1 um, xdn 1 um and xdp 0.5 um directly.
+
+## Results
+
+| Figure | Value |
+|---|---|
+| DRC, KLayout and Magic | no violation |
+| LVS | match |
+| Cell area (sample_switch.area_um2) | 2131.6 um² (79.89 by 26.68 um) |
+| Wiring capacitance (sample_switch.wiring_fF) | WIRING |
+| Top net, all extracted capacitance | 5.58 fF (vss 1.40, vdda 0.95, onb 0.93, in 0.83, upper 0.67, on 0.61) |
+| Gate net, all extracted capacitance | 5.59 fF |
+| Boost net, all extracted capacitance | 24.1 fF, of which 11.7 fF to the capacitor's own bottom plate |
+
+These come from `signoff run signoff/sample_switch.toml -j 2` (2026-12-25). The net capacitances are the sums of the coupling capacitors on each net in the extracted netlist of that run. Magic also reports larger junction areas on the top net than the schematic gives (2.0 um² of nfet diffusion against 1.16 um²), which the bench's top-plate load includes.
+
+The sample switch bench at ss, extracted against schematic:
+
+| Figure | Schematic (sws_ss) | Extracted (swx5_ss) |
+|---|---|---|
+| hd3_dbfs, -40 C / 85 C | -71.64 / -71.43 | -70.87 / -70.73 |
+| oxide_ratio | 1.042 | 1.037 |
+| phase_ratio | 1.058 | 1.033 |
+| ron_max_ohm, -40 C / 85 C | 458 / 688 | 485 / 728 |
+| load_in_ff, -40 C / 85 C | 5.57 / 6.07 | 12.84 / 13.43 |
+| boost_power_uw, -40 C | 3.48 | 6.21 |
+| hold_error_mv, 85 C | 0.72 | 1.75 |
+
+The schematic column was run with the 8 um boost capacitor, before the change described in the note on the boost ratio. Both runs are `signoff sim signoff/sample_switch.toml sample_switch --corner ss --samples 0 -j 2 --out build/runs/NAME`, the first with `--schematic`. The hold error is largest at the first sample after power-up, with the boost capacitor empty. The top-plate load doubles, which moves top_fixed_cu in the converter by about 0.27 Cu at ss.
+
+SIGNOFF_TABLE
+
+## Failures on the way
+
+The two design failures have their own notes (the boost ratio lost to the drawn parasitics, and onb driven past the rails by its own tracks). The others were slips of the drawing, each found by DRC or LVS.
+
+### The first drawing, in two channels
+
+- Failure. With drains and sources routed above the row and gates below, joined by metal4 across the row, the timing nets fast, drop, slow and hold each carried 13 to 17 fF of wiring against MIM loads of a few femtofarads. At ss the oxide ratio was 1.113, the hold error 8.9 mV at 85 C and the boost current 8.4 uW against 3.5 uW (run swx_ss, `signoff sim signoff/sample_switch.toml sample_switch --corner ss --samples 0 -j 2 --out build/runs/swx_ss`).
+- Cause. The row was 80 um long with every inverter at one end, and each net that had a gate and a drain crossed the whole channel height twice.
+- Fix. One channel above the row, and a device order that keeps each net's pins together. The timing nets fell to 3.6 to 7.3 fF (runs swx2_ss and swx3_ss).
+
+### Unused gate pads
+
+- Failure. DRC found 29 metal1 areas under 0.083 um² (m1.6).
+- Cause. The generator puts a gate contact at both ends of the poly, and the unused one is a bare 0.29 by 0.23 um pad.
+- Fix. The generator is asked for the upper contact only (botc 0).
+
+### MIM capacitors under 2 um
+
+- Failure. LVS found the kick and drop capacitors 2 by 2 um against 1.5 by 1.5 um.
+- Cause. The generator clamps to its own 2 um minimum.
+- Fix. The script passes wmin and lmin with the size. The kit's rule allows 1 um (capm.1), and DRC is clean.
+
+### Crossing on a capacitor drop
+
+- Failure. LVS found slow shorted to vss in the two-channel drawing.
+- Cause. A metal4 crossing of slow fell on the vss drop of the drop capacitor.
+- Fix. Crossings were placed clear of every drop. The single-channel drawing has no crossings.
+
+### Well runs across nfets
+
+- Failure. Magic found nfet diffusion and ptaps inside an nwell (diff/tap.9, diff/tap.11), and LVS shorted in to vdda and vss.
+- Cause. The script joined every pfet on a well net into one run, across the nfets between them.
+- Fix. A well run is broken by every device that is not on the same well.
