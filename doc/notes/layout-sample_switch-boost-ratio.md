@@ -42,4 +42,4 @@ The commands were `signoff sim signoff/newsar.toml converter --corner ss --sampl
 ## Open
 
 - model_fine_agreement at ss stays above its 0.5 LSB limit (0.675 LSB). It was already open on the schematic switch (0.575 LSB in the last CI run).
-- At ss and 130 MHz the converter bench finds no conversion of the -0.95 V input that it counts as settled, with either boost capacitor. That row (conversion_10msps) is a stretch row judged at tt only, and we have not yet found why ss fails there.
+- At ss and 130 MHz the converter bench finds no conversion of the -0.95 V input that it counts as settled, with either boost capacitor. Only one conversion samples that level, the first after calibration, and at its sampling instant the differential input pin was still 0.058 LSB away from its value two cycles earlier, just over the bench's 0.05 LSB settling filter. The pin recovers from the charge that the switch draws through the 50 ohm source. That row (conversion_10msps) is a stretch row judged at tt only, where the extracted switch meets it (0.692 LSB at 130 MHz in run conv_tt, `signoff sim signoff/newsar.toml converter --corner tt --samples 0 -j 2 --out build/runs/conv_tt`, 2026-12-25).

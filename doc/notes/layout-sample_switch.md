@@ -34,7 +34,7 @@ The subcircuit no longer takes wn and wp, because no deck set them and the drawi
 | DRC, KLayout and Magic | no violation |
 | LVS | match |
 | Cell area (sample_switch.area_um2) | 2131.6 um² (79.89 by 26.68 um) |
-| Wiring capacitance (sample_switch.wiring_fF) | WIRING |
+| Wiring capacitance (sample_switch.wiring_fF) | 140.1 fF |
 | Top net, all extracted capacitance | 5.58 fF (vss 1.40, vdda 0.95, onb 0.93, in 0.83, upper 0.67, on 0.61) |
 | Gate net, all extracted capacitance | 5.59 fF |
 | Boost net, all extracted capacitance | 24.1 fF, of which 11.7 fF to the capacitor's own bottom plate |
@@ -55,7 +55,34 @@ The sample switch bench at ss, extracted against schematic:
 
 The schematic column was run with the 8 um boost capacitor, before the change described in the note on the boost ratio. Both runs are `signoff sim signoff/sample_switch.toml sample_switch --corner ss --samples 0 -j 2 --out build/runs/NAME`, the first with `--schematic`. The hold error is largest at the first sample after power-up, with the boost capacitor empty. The top-plate load doubles, which moves top_fixed_cu in the converter by about 0.27 Cu at ss.
 
-SIGNOFF_TABLE
+## Sign-off
+
+`signoff run signoff/sample_switch.toml -j 2` (2026-12-25, commit of this note) passes lock, DRC, LVS, extraction and the planted fault, and fails spec. Both rows are reported as not yet signed off because the bench also holds clock_gen, cal_switch, dac_driver and sub_reset, which have no layout. signoff therefore labels the figures as schematic figures, although the switch and the array in them are the extracted cells. The verdict is SIGNOFF FAIL until those rows stand in signoff/pending.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| sampling_hd3 (dBFS, ss at -40 C and 85 C) | at most -63 | | -70.87 / -70.73 | |
+| sampling_oxide | at most 1.0 | 1.026 | 1.037 | 1.028 |
+
+sampling_oxide stays unmet, as on the schematic (1.037, 1.042 and 1.037 at tt, ss and ff in the last recorded run), because the excess comes from the phase edges of clock_gen and the bootstrap sequence (see the note on oxide voltage above vdda). The drawing does not add to it once the phase tracks are shielded.
+
+The planted fault of this configuration (tests/faults/sample_switch_cascode_well.patch) draws the cascode pfet in a well of its own on vdda, and LVS catches it. In signoff/newsar.toml the fault sampling_gate_narrow now narrows xmn to 0.5 um in both the drawing and the schematic, so LVS still matches and the extracted switch carries the slip into the model. We checked that the patch applies and that the patched drawing passes DRC and LVS against the patched schematic. We did not run the fault's model row.
+
+## Converter on the extracted switch
+
+Every run is `signoff sim signoff/newsar.toml converter --corner C --samples 0 -j 2 --out build/runs/NAME` on 2026-12-25, with the extracted array and the extracted switch with its 11 um boost capacitor.
+
+| Figure | tt (conv_tt) | ss (conv_ss2) | ff (conv_ff) |
+|---|---|---|---|
+| dc_error_lsb | 0.693 | 0.733 | 0.496 |
+| gain_error_pct | 3.76 | 3.14 | 4.47 |
+| code at -0.95 V / +0.95 V | 7 / 1016 | 10 / 1013 | 4 / 1020 |
+| top_fixed_cu | 3.17 | 2.49 | 3.91 |
+| model_diff_lsb | 1 | 1 | 0 |
+| model_diff_fine_lsb | 0.172 | 0.675 | 0.178 |
+| dc_error_lsb at 130 MHz | 0.692 | no settled conversion of -0.95 V | 0.669 |
+
+Every locked row of the converter bench holds at these three corners except model_fine_agreement at ss, which was already open. The top-plate parasitic at ff (3.91 Cu) is over the 3.5 Cu that the code range allows in the architecture's budget, and the +0.95 V input lands at code 1020 against the row's 1022. The switch adds about 7 fF to each top plate against its schematic, which at ff is 0.38 Cu. Most of it is the extracted junction area of the top-plate devices and their contacts, and the top track itself is 9 um.
 
 ## Failures on the way
 
