@@ -57,7 +57,7 @@ The schematic column was run with the 8 um boost capacitor, before the change de
 
 ## Sign-off
 
-`signoff run signoff/sample_switch.toml -j 2` (2026-12-25, commit of this note) passes lock, DRC, LVS, extraction and the planted fault, and fails spec. Both rows are reported as not yet signed off because the bench also holds clock_gen, cal_switch, dac_driver and sub_reset, which have no layout. signoff therefore labels the figures as schematic figures, although the switch and the array in them are the extracted cells. The verdict is SIGNOFF FAIL until those rows stand in signoff/pending.
+`signoff run signoff/sample_switch.toml -j 2` (2026-12-25, on commit caa3373) passes lock, DRC, LVS, extraction and the planted fault, and fails spec. Both rows are reported as not yet signed off because the bench also holds clock_gen, cal_switch, dac_driver and sub_reset, which have no layout. signoff therefore labels the figures as schematic figures, although the switch and the array in them are the extracted cells. The verdict is SIGNOFF FAIL until those rows stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Every run is `signoff sim signoff/newsar.toml converter --corner C --samples 0 -
 | model_diff_fine_lsb | 0.172 | 0.675 | 0.178 |
 | dc_error_lsb at 130 MHz | 0.692 | no settled conversion of -0.95 V | 0.669 |
 
-Every locked row of the converter bench holds at these three corners except model_fine_agreement at ss, which was already open. The top-plate parasitic at ff (3.91 Cu) is over the 3.5 Cu that the code range allows in the architecture's budget, and the +0.95 V input lands at code 1020 against the row's 1022. The switch adds about 7 fF to each top plate against its schematic, which at ff is 0.38 Cu. Most of it is the extracted junction area of the top-plate devices and their contacts, and the top track itself is 9 um.
+Every locked row of the converter bench holds at these three corners except model_fine_agreement at ss, which was already open. The top-plate parasitic at ff (3.91 Cu) is over the 3.5 Cu that the code range allows in the architecture's budget, and the +0.95 V input lands at code 1020 against the row's 1022. The switch adds about 7 fF to each top plate against its schematic, which at ff is 0.38 Cu. Most of it is the wiring and contacts of the top net (5.6 fF in the extraction, much of it inside the four devices), and the rest is the larger junction area that Magic reports.
 
 ## Failures on the way
 
