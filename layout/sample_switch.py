@@ -8,7 +8,7 @@ OUTPUT = Path("build/gds/sample_switch.gds")
 
 # LAYERS
 NWELL, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (64, 20), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-LABEL = {MET3: (70, 5), MET4: (71, 5)}
+LABEL = {MET3: (70, 5)}
 
 NFET, NFET_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 PFET, PFET_LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
