@@ -84,6 +84,19 @@ Every run is `signoff sim signoff/newsar.toml converter --corner C --samples 0 -
 
 Every locked row of the converter bench holds at these three corners except model_fine_agreement at ss, which was already open. The top-plate parasitic at ff (3.91 Cu) is over the 3.5 Cu that the code range allows in the architecture's budget, and the +0.95 V input lands at code 1020 against the row's 1022. The switch adds about 7 fF to each top plate against its schematic, which at ff is 0.38 Cu. Most of it is the wiring and contacts of the top net (5.6 fF in the extraction), and the rest is the larger junction area that Magic reports.
 
+## Model on the extracted switch
+
+The model takes its tracking and charge blocks from the same extracted cell. Nominal runs without mismatch samples, `signoff sim CONFIG model --corner C --samples 0 -j 2 --out build/runs/NAME` on 2026-12-25. The schematic-switch run used a scratch copy of signoff/newsar.toml without the switch's layout key.
+
+| Figure | ss, schematic switch (model_ss_base) | ss, extracted (model_ss) | ff, extracted (model_ff) |
+|---|---|---|---|
+| dnl_lsb | 0.685 | 0.701 | 0.683 |
+| dnl_raw_lsb | 0.642 | 0.618 | 0.841 |
+| missing_codes | 0 | 0 | 0 |
+| sndr_db | 58.91 | 58.71 | 57.24 |
+
+The DNL at ss moves by 0.016 LSB and crosses the 0.7 LSB limit of model_dnl, which was already open on its thin margin (see the note on the thin margin of the model DNL). SNDR keeps more than 2 dB over 55 dB.
+
 ## Failures on the way
 
 The two design failures have their own notes (the boost ratio lost to the drawn parasitics, and onb driven past the rails by its own tracks). The others were slips of the drawing, each found by DRC or LVS.
