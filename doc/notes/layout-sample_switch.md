@@ -82,7 +82,7 @@ Every run is `signoff sim signoff/newsar.toml converter --corner C --samples 0 -
 | model_diff_fine_lsb | 0.172 | 0.675 | 0.178 |
 | dc_error_lsb at 130 MHz | 0.692 | no settled conversion of -0.95 V | 0.669 |
 
-Every locked row of the converter bench holds at these three corners except model_fine_agreement at ss, which was already open. The top-plate parasitic at ff (3.91 Cu) is over the 3.5 Cu that the code range allows in the architecture's budget, and the +0.95 V input lands at code 1020 against the row's 1022. The switch adds about 7 fF to each top plate against its schematic, which at ff is 0.38 Cu. Most of it is the wiring and contacts of the top net (5.6 fF in the extraction), and the rest is the larger junction area that Magic reports.
+Every locked row of the converter bench holds at these three corners except model_fine_agreement at ss, which was already open. The top-plate parasitic at ff (3.91 Cu) is over the 3.5 Cu that the code range allows in the architecture's budget, and the +0.95 V input lands at code 1020 against the row's 1022. The switch adds about 7 fF to each top plate against its schematic, which at ff is 0.38 Cu. Most of it is the wiring and contacts of the top net (5.6 fF in the extraction), and the rest is the larger junction area that Magic reports. Moving the drain and source climbs from 0.55 to 0.8 um beside the gate climbs took the top net only from 5.58 to 5.46 fF (`signoff extract signoff/sample_switch.toml sample_switch`, 2026-12-25), so the couplings of the top net sit mostly inside the devices and to the rails, and the change was not kept.
 
 ## Model on the extracted switch
 
