@@ -185,3 +185,7 @@ At ff, 85 C the grid hid 0.016 of the peak, so the first round's 1.021 there was
 ## Status
 
 Open. sampling_oxide is missed at every corner. With the design as it stands the bench now reads 1.037 at tt, 1.042 at ss and 1.037 at ff on the simulator's time points, against 1.068 as first built. The phase nets of clock_gen set that figure (phase_ratio 1.032 to 1.058). The best figure reached is 1.014 at tt, 1.019 at ss and 1.014 at ff with the second round (sw_h3), which is held back because it turns model_fine_agreement at ff from 0.37 to 0.75 LSB. Landing it needs the converter's hold-edge timing with the neutralized phases traced and either matched in the model's decks or removed from the transistor codes. Beyond that, about ten nodes of the cell and the phase nets each pass a rail by 1 to 2 % for tens of picoseconds, mostly at track start, and every change that lowered one of them in the tables above raised another. The neutralizers also move sampleb inside clock_gen to 1.05 to 1.08 of vdda, a node the bench does not count.
+
+## Drawn switch with ideal phases
+
+Since the model's decks now take their phases from clock_gen, the hold-edge timing no longer stands between the second round and the model. We asked first whether the phase nets alone set the figure, on the drawn switch (extracted with capacitance only, 11 um boost capacitor). In a scratch copy of the sample switch bench, clock_gen was replaced by ideal phases through 50 ohm: on and onb with 80 ps edges 50 ps after sample, charge falling with sample and rising 0.3 ns after on falls (`signoff sim` of that copy at tt, ss and ff with both temperature ends, 2026-12-25). The oxide figure read 1.053 at tt, 1.051 at ss and 1.052 at ff, against 1.026, 1.037 and 1.028 with clock_gen on the same drawn cell, while phase_ratio fell to 1.004 to 1.005. The excess is therefore the cell's own response to a fast rail-to-rail edge, and a cleaner clock_gen alone cannot bring it under vdda. HD3 at ss was -70.9 and -70.6 dBFS at -40 C and 85 C, as with clock_gen.
