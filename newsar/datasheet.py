@@ -18,7 +18,7 @@ from newsar import converter, measure, model
 from newsar.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("newsar", "dac_array")
+CONFIGS = ("newsar", "dac_array", "sample_switch", "comparator")
 CORNERS = ("tt", "ss", "ff")
 FIGURE_FOLDER = "datasheet"
 DPI = 100
@@ -35,21 +35,23 @@ FIGURE_LINE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\
 
 # SOURCE OF EACH BENCH'S FIGURES
 SOURCES = {
-    "converter": "extracted arrays",
+    "converter": "extracted blocks",
     "model": "model",
     "bridge": "extracted array",
     "array_caps": "extracted array",
-    "dac_array": "drawn array",
-    "comparator": "schematic",
-    "comparator_noise": "schematic, .noise estimate",
-    "preamp": "schematic",
-    "sample_switch": "schematic",
-    "startup": "schematic",
+    "comparator": "extracted comparator",
+    "comparator_noise": "extracted comparator, .noise estimate",
+    "preamp": "extracted preamp",
+    "sample_switch": "extracted switch",
+    "startup": "extracted preamp",
     "logic": "RTL",
     "logic_reset": "RTL",
     "flow": "routed logic",
 }
-ROW_SOURCES = {"model_agreement": "model and extracted arrays"}
+DRAWN_FIGURES = ("area_um2", "width_um", "height_um", "wiring_fF")
+ROW_SOURCES = {"model_agreement": "model and extracted blocks", "model_fine_agreement": "model and extracted blocks"}
+DRAWN_BLOCKS = [("dac_array", "Capacitor array, one side"), ("sample_switch", "Sampling switch, one side"),
+                ("preamp", "Preamplifier"), ("latch", "Latch")]
 
 # PORTS OF newsar_core
 PORTS = {
@@ -257,16 +259,18 @@ def assemble_rows(config, table, values, specs, benches, cells, pending):
             if not math.isclose(printed, found, rel_tol=2e-4, abs_tol=1e-9):
                 raise DatasheetError("%s row %s: the table gives %s %s, values.csv %g"
                                      % (config, name, column, line[column], found))
-        bench = specs[name]["figure"].split(".")[0]
-        if bench not in benches and bench not in cells:
+        bench, figure = specs[name]["figure"].split(".", 1)
+        drawn = bench in cells and (bench not in benches or figure in DRAWN_FIGURES)
+        if not drawn and bench not in benches:
             raise DatasheetError("%s row %s: %s is neither a bench nor a cell" % (config, name, bench))
-        if bench not in SOURCES:
+        if not drawn and bench not in SOURCES:
             raise DatasheetError("%s row %s: bench %s has no source in newsar.datasheet.SOURCES"
                                  % (config, name, bench))
+        source = "drawn cell" if drawn else ROW_SOURCES.get(name, SOURCES[bench])
         rows.append(Row(config=config, name=name, about=line["Row"], entries=entries, limit=line["Limit"],
                         unit=line["Unit"], status=status_text(line["Status"], name in pending),
-                        source=ROW_SOURCES.get(name, SOURCES[bench]), bench=bench,
-                        cornerless="no_corners" in benches.get(bench, {}), cell=bench not in benches))
+                        source=source, bench=bench, cornerless=not drawn and "no_corners" in benches[bench],
+                        cell=drawn))
         seen.add(name)
     unlisted = [name for name in values if name not in seen]
     if unlisted:
@@ -676,7 +680,8 @@ def collect(run):
         raise DatasheetError("%s holds %d flow runs, expected one" % (spec / "flow", len(flow_logs)))
     data["power_controller_mw"] = log_figure(flow_logs[0], "controller_power_mw")
     data["controller_area_um2"] = log_figure(flow_logs[0], "controller_area_um2")
-    data["array_area_um2"] = worst(entries("array_area"), largest=True).value
+    data["areas"] = {cell: worst(entries("%s_area" % ("array" if cell == "dac_array" else cell)), largest=True).value
+                     for cell, _ in DRAWN_BLOCKS}
     data["gain_error"] = entries("gain_error")
     data["power_total_mw"] = data["power_analog_mw"] + data["power_reference_mw"] + data["power_controller_mw"]
     data["fom_j"] = walden_fom(1e-3 * data["power_total_mw"], data["sndr_worst"], data["rate"])
@@ -705,7 +710,7 @@ def collect(run):
 
     # open items
     data["pending"] = read_pending(ROOT / "signoff" / "pending")
-    data["dac_array_png"] = required(ROOT / "doc" / "dac_array.png")
+    data["layout_png"] = {cell: required(ROOT / "doc" / ("%s.png" % cell)) for cell, _ in DRAWN_BLOCKS}
     return data
 
 
@@ -899,22 +904,29 @@ def render(data, out):
     # results
     add("## Results")
     add("")
-    add("Every row of the sign-off tables of both configurations is listed with its least, typical and "
+    add("Every row of the sign-off tables of the four configurations is listed with its least, typical and "
         "greatest value over the runs that signoff made of it. Typ is the tt value, or the range of the tt "
         "runs where a row has several (mismatch samples or temperatures). Run names the configuration, the "
         "bench and its corners, and each run keeps its folder as `%s/CONFIG/spec/BENCH/CORNER`." % run_text)
     add("")
     add("The Source column tells where each figure comes from:")
     add("")
-    add("- extracted arrays: the converter bench runs the whole converter on transistors with both drawn "
-        "capacitor arrays extracted. signoff labels these rows \"on the schematic\" because every other "
-        "block in that run is a schematic, with estimated wire loads.")
-    add("- model: the Python model, whose parameters come from block simulations on the extracted arrays at "
-        "the same corner. signoff labels these rows \"on the schematic\" too.")
+    add("Drawn blocks (the capacitor arrays, the sampling switches, the preamp and the latch) are extracted "
+        "with their capacitance, and every run that holds one simulates its extracted netlist. The other "
+        "analog blocks (clock_gen, bias, vcm_gen, dac_driver, cal_switch, sub_reset, ref_decap) are not drawn "
+        "yet and run as schematics, with estimated wire loads between blocks. signoff labels a row \"on the "
+        "schematic\" whenever one block of its run is a schematic.")
+    add("")
+    add("- extracted blocks: the converter bench runs the whole converter on transistors with every drawn "
+        "block extracted.")
+    add("- model: the Python model, whose parameters come from block simulations of the same cells at the "
+        "same corner.")
     add("- extracted array: the bridge and capacitor benches on the extracted array alone. The bridge bench "
         "adds the sub-node reset and its wire as an estimated %s fF." % number(data["bridge_nominal"][0]))
-    add("- schematic: the comparator, preamp, sample switch and start-up benches. Noise figures are "
-        "estimates from .noise, because ngspice has no periodic noise analysis.")
+    add("- extracted switch, preamp or comparator: the block benches on the extracted cells, with the "
+        "schematic bias and, for the switch, the schematic clock_gen, calibration gate and drivers. Noise "
+        "figures are estimates from .noise, because ngspice has no periodic noise analysis.")
+    add("- drawn cell: the bounding box of the drawn cell, from the LVS step.")
     add("- RTL and routed logic: the Verilator logic bench, the Icarus reset test and the controller's "
         "OpenROAD flow on sky130hd.")
     add("")
@@ -962,7 +974,7 @@ def render(data, out):
     add("")
     add("![Comparator common mode through one conversion](%s/common_mode.png)" % folder)
     add("")
-    add("*Converter bench on transistors with the extracted arrays at tt, ss and ff, "
+    add("*Converter bench on transistors with the extracted blocks at tt, ss and ff, "
         "`signoff run signoff/newsar.toml` of %s.*" % data["date"])
     add("")
     add("## Bridge")
@@ -979,14 +991,20 @@ def render(data, out):
     add("*Bridge bench on the extracted array at tt, ss and ff, `signoff run signoff/dac_array.toml` of %s.*"
         % data["date"])
     add("")
-    add("## Drawn array")
+    add("## Drawn blocks")
     add("")
-    add("The arrays are drawn in common centroid by layout/dac_array.py. One array covers %s um² and the "
-        "pair %s um²." % (number(data["array_area_um2"]), number(2 * data["array_area_um2"])))
+    add("Each drawn block is one klayout.db script under layout/, with its transistors placed from the "
+        "kit's own Magic generators. The arrays are common centroid, the preamp's input pair is common "
+        "centroid with dummies, the latch is mirrored about its centre line, and the sampling switch keeps "
+        "its top-plate net short with each dummy beside its device. The areas are the bounding boxes of the "
+        "drawn cells.")
     add("")
-    add("![Drawn capacitor array](%s)" % relative(data["dac_array_png"], out))
+    add(md_table(["Block", "Area (um²)", "Layout"], [
+        [label, number(data["areas"][cell]), "![%s](%s)" % (cell, relative(data["layout_png"][cell], out))]
+        for cell, label in DRAWN_BLOCKS]))
     add("")
-    add("*Drawn by `make array-figure` (layout/plot.py) from the GDS of `make array-gds`.*")
+    add("*Drawn by `make array-figure`, `make switch-figure` and `make comparator-figure` (layout/plot.py) "
+        "from the GDS of the layout scripts.*")
     add("")
 
     # timing
@@ -1032,7 +1050,11 @@ def render(data, out):
     ]))
     add("")
     add(md_table(["Block", "Area (um²)", "Source"], [
-        ["Capacitor arrays, both sides", number(2 * data["array_area_um2"]), "array_area row, drawn array"],
+        ["Capacitor arrays, both sides", number(2 * data["areas"]["dac_array"]), "array_area row, drawn array"],
+        ["Sampling switches, both sides", number(2 * data["areas"]["sample_switch"]),
+         "sample_switch_area row, drawn switch"],
+        ["Comparator (preamp and latch)", number(data["areas"]["preamp"] + data["areas"]["latch"]),
+         "preamp_area and latch_area rows, drawn cells"],
         ["Controller", number(data["controller_area_um2"]), "flow bench, routed controller"],
     ]))
     add("")
@@ -1060,7 +1082,7 @@ def render(data, out):
         for config, item in not_run:
             add("- %s: %s" % (config, item if isinstance(item, str) else json.dumps(item)))
     else:
-        add("Every check of both configurations ran, and neither report lists a check as not run.")
+        add("Every check of the four configurations ran, and no report lists a check as not run.")
     add("")
     return "\n".join(lines)
 

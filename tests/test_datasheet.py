@@ -84,16 +84,36 @@ def test_rows_join_values_sources_and_status():
     dc = rows["dc_accuracy"]
     assert [min(e.value for e in dc.entries), max(e.value for e in dc.entries)] == [0.306947, 0.829442]
     assert datasheet.typical_text(dc) == "0.6601"
-    assert dc.source == "extracted arrays" and dc.status == "met"
+    assert dc.source == "extracted blocks" and dc.status == "met"
 
     assert datasheet.typical_text(rows["model_dnl"]) == "0.4075 to 0.5066"
     assert datasheet.where_summary(rows["model_dnl"].entries, False) == "tt, ff, 2 samples each"
     assert rows["preamp_gain"].status == "missed, pending"
-    assert rows["preamp_gain"].source == "schematic"
+    assert rows["preamp_gain"].source == "extracted preamp"
     assert datasheet.where_summary(rows["preamp_gain"].entries, False) == "tt, ss, ff, -40 C and 85 C"
     assert rows["logic_first_code"].cornerless
     assert datasheet.figure_text(rows["logic_first_code"].about) == \
         "Clock cycles from reset release to the first corrected code"
+
+
+def test_area_of_a_cell_that_shares_a_bench_name_is_a_drawn_figure(tmp_path):
+    (tmp_path / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+        "|---|---|---|---|---|---|---|---|\n"
+        "| area of the drawn sampling switch, reported | no limit | 2131.6 | um2 | tt | 2131.6 | 2131.6 "
+        "| measured (stretch) |\n"
+        "| third harmonic of the sampling switch | at most -63 | -70.6 | dBFS | ss | -70.9 | -70.6 | met |\n")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "sample_switch_area,tt,2131.6,um2,extracted\n"
+                                         "sampling_hd3,ss,-70.9,dBFS,extracted\nsampling_hd3,ss,-70.6,dBFS,extracted\n")
+    specs = {"sample_switch_area": {"figure": "sample_switch.area_um2",
+                                    "about": "area of the drawn sampling switch, reported"},
+             "sampling_hd3": {"figure": "sample_switch.hd3_dbfs", "about": "third harmonic of the sampling switch"}}
+    rows = {row.name: row for row in datasheet.assemble_rows(
+        "newsar", datasheet.read_table(tmp_path / "table.md"), datasheet.read_values(tmp_path / "values.csv"),
+        specs, {"sample_switch": {}}, ["sample_switch"], set())}
+    assert rows["sample_switch_area"].source == "drawn cell" and rows["sample_switch_area"].cell
+    assert rows["sampling_hd3"].source == "extracted switch" and not rows["sampling_hd3"].cell
 
 
 def test_table_row_unknown_to_the_configuration_fails():
