@@ -1,6 +1,7 @@
 SIGNOFF_CONFIG := signoff/newsar.toml
 ARRAY_CONFIG := signoff/dac_array.toml
 CORNER ?= tt
+DRAWN := array-gds switch-gds
 
 include mk/logic.mk
 include mk/flow.mk
@@ -13,16 +14,16 @@ include mk/study.mk
 
 all: cosim
 
-typ: cosim array-gds
+typ: cosim $(DRAWN)
 	signoff sim $(SIGNOFF_CONFIG) converter --corner tt
 
 # Each corner runs the converter's five fixed-seed mismatch samples as well.
-corners: cosim array-gds
+corners: cosim $(DRAWN)
 	signoff sim $(SIGNOFF_CONFIG) converter --corner tt
 	signoff sim $(SIGNOFF_CONFIG) converter --corner ss
 	signoff sim $(SIGNOFF_CONFIG) converter --corner ff
 
-model: array-gds
+model: $(DRAWN)
 	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER)
 
 # CORNER CROSSINGS
@@ -30,15 +31,16 @@ model: array-gds
 CROSSING_BENCHES := comparator comparator_noise preamp startup bridge sample_switch
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high
 
-crossings: array-gds
+crossings: $(DRAWN)
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: cosim array-gds
+signoff: cosim $(DRAWN)
 	signoff run $(ARRAY_CONFIG)
+	signoff run $(SWITCH_CONFIG)
 	signoff run $(SIGNOFF_CONFIG)
 
 pending:
