@@ -9,7 +9,7 @@ model top-plate charge: each top plate swept from about 0.3 to 1.5 V by a known 
 .include model_front_end.spice
 
 * FRONT END
-xfront inp inn topp topn sample rstb vref vcm
+xfront inp inn topp topn sample rstb vref vcm 0 rstb_gen
 + vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 + vref vref vref vref vref vref vref vref vref vref vref vref vref vref model_front_end
 xfloat inp inn sample rstb vcm model_float

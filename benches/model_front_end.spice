@@ -1,4 +1,4 @@
-.subckt model_front_end inp inn topp topn sample rstb vref vcm
+.subckt model_front_end inp inn topp topn sample rstb vref vcm sample_cal rstb_gen
 + b1p b2p b3p b4p b5p b6p b7p bs4p bs2p bs1p bsxp bstap bstbp bsqp
 + b1n b2n b3n b4n b5n b6n b7n bs4n bs2n bs1n bsxn bstan bstbn bsqn
 
@@ -10,13 +10,13 @@ vvcm vcm 0 0.9
 
 * GATE PHASES
 * The sampling and calibration gates come from clock_gen, with sample buffered
-* as in the core. The sub-node reset stays with the deck, so clock_gen's own
-* rstb is left open.
+* as in the core. clock_gen's own sub-node reset comes out on rstb_gen, and a
+* deck that resets the sub nodes itself leaves it open.
 vidle idle 0 0
 xbufsample sample 0 0 vddd vddd sample_a sky130_fd_sc_hd__buf_2
-xclk idle sample_a idle idle clk_ctrl latch_clk on onb charge con conb rstb_gen vdda 0 clock_gen
+xclk idle sample_a sample_cal idle clk_ctrl latch_clk on onb charge con conb rstb_gen vdda 0 clock_gen
 
-* CALIBRATION GATES OFF
+* CALIBRATION GATES
 xcalp vcm topp con conb vdda 0 cal_switch
 xcaln vcm topn con conb vdda 0 cal_switch
 

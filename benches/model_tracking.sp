@@ -9,7 +9,7 @@ model tracking: sampling switches into the arrays, DC holds and a 4 MHz full-sca
 .include model_front_end.spice
 
 * FRONT END
-xfront inp inn topp topn sample rstb vref vcm
+xfront inp inn topp topn sample rstb vref vcm 0 rstb_gen
 + vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 + vref vref vref vref vref vref vref vref vref vref vref vref vref vref model_front_end
 

@@ -9,7 +9,7 @@ model weights: top-plate step of every capacitor of both arrays, top plates at 0
 .include model_front_end.spice
 
 * FRONT END
-xfront inp inn topp topn sample rstb vref vcm
+xfront inp inn topp topn sample rstb vref vcm 0 rstb_gen
 + b1p b2p b3p b4p b5p b6p b7p bs4p bs2p bs1p bsxp bstap bstbp bsqp
 + b1n b2n b3n b4n b5n b6n b7n bs4n bs2n bs1n bsxn bstan bstbn bsqn model_front_end
 xfloat inp inn sample rstb vcm model_float

@@ -249,6 +249,7 @@ def main():
         figures = analyse(events, waves, 1.0 / fclk, vref, levels_of(deck), log_text)
         array, tracking, comparator = extract.extract_all(run_dir / "model_blocks", header, netlist, vref)
         analog = model.front_end(array, tracking, comparator, vref)
+        analog = model.with_precharge(analog, run_dir / "model_blocks", 1.0 / fclk)
         dc_set = figures.pop("dc_set")
         transistor_fine = transistor_fine_codes(waves, dc_set, 1.0 / fclk, stored_controller(figures),
                                                analog.code_lsb_v())

@@ -23,6 +23,8 @@ DECKS = {
     "noise": "model_noise.sp",
     "offset": "model_offset.sp",
 }
+PRECHARGE_DECK = "model_precharge.sp"
+PRECHARGE_FRAMES = "precharge_frames.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 NGSPICE_ERROR = re.compile(r"^(Error|ERROR)\b|\berror:|Timestep too small|singular matrix", re.MULTILINE)
 BOLTZMANN = 1.380649e-23
@@ -74,6 +76,17 @@ HOLD_FIRST = 2 * CYCLE
 HOLD_PERIOD = 3 * CYCLE
 HOLD_READ = 4e-9
 HOLD_ORDER = 3
+
+# PRECHARGE TIMING
+# Frames follow one another as in the controller, but each keeps its bottom
+# plates lowered for two cycles only, one cycle after its gates open. The
+# residue is read half a cycle after the gates open, before the measured
+# capacitor falls. Edges are those of the co-simulation bridge.
+PRECHARGE_START_CYCLES = 3
+PRECHARGE_LOWER_CYCLES = 1
+PRECHARGE_RESTORE_CYCLES = 3
+PRECHARGE_READ_CYCLES = 0.5
+LOGIC_EDGE = 80e-12
 
 
 @dataclass
@@ -139,13 +152,14 @@ def place(run_dir, header, netlist):
     for name, deck in DECKS.items():
         if name != "noise":
             shutil.copyfile(BENCHES / deck, run_dir / deck)
+    shutil.copyfile(BENCHES / PRECHARGE_DECK, run_dir / PRECHARGE_DECK)
     (run_dir / DECKS["noise"]).write_text(noise_deck())
 
 
-def run_deck(run_dir, name):
+def run_deck(run_dir, name, deck=None):
     """Start the deck of one block, one thread, in run_dir. Returns the running process."""
     log = open(Path(run_dir) / (name + ".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", DECKS[name]], cwd=run_dir, stdout=log,
+    process = subprocess.Popen(["ngspice", "-b", deck or DECKS[name]], cwd=run_dir, stdout=log,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     process.log_file = log
     return process
@@ -376,6 +390,101 @@ def read_charge(run_dir):
         charge -= float(np.interp(VCM, grid, charge))
         tables[side] = (grid, charge)
     return tables
+
+
+# (f) PRECHARGE RESIDUE
+# Each calibration frame starts by restoring the previous frame's bottom
+# plates while the calibration gates pull both top plates to vcm. At the slow
+# corner the gates and the drivers' restore have not settled when the gates
+# open, and the difference left over is sampled with the frame. The deck
+# replays the frames of one calibration, each with the plates that it ended
+# with, from a table that the model writes.
+
+@dataclass
+class Frame:
+    """One calibration frame: its precharge in cycles and the capacitors lowered when it ends."""
+    precharge_cycles: int
+    lowered_p: tuple
+    lowered_n: tuple
+
+
+def precharge_schedule(frames, period):
+    """Gate openings, lowering and restore instants and read instants of each frame, in seconds."""
+    if not frames:
+        raise MeasurementError("no calibration frame to precharge")
+    schedule = []
+    moment = PRECHARGE_START_CYCLES * period
+    for index, frame in enumerate(frames):
+        if index:
+            moment += frame.precharge_cycles * period
+        schedule.append({"open": moment, "lower": moment + PRECHARGE_LOWER_CYCLES * period,
+                         "restore": moment + PRECHARGE_RESTORE_CYCLES * period,
+                         "read": moment + PRECHARGE_READ_CYCLES * period})
+        moment += PRECHARGE_RESTORE_CYCLES * period
+    return schedule
+
+
+def logic_pwl(changes, initial=False):
+    """PWL points of a logic level that starts at `initial` and takes each (time, high) in turn."""
+    points = ["0 %s" % ("{vddd}" if initial else "0")]
+    level = initial
+    for moment, high in changes:
+        if high == level:
+            continue
+        before, after = ("0", "{vddd}") if high else ("{vddd}", "0")
+        points.append("%.6gn %s %.6gn %s" % (moment * 1e9, before, (moment + LOGIC_EDGE) * 1e9, after))
+        level = high
+    return "pwl(%s)" % " ".join(points)
+
+
+def write_precharge_frames(path, frames, period, label=""):
+    """Frame table of the precharge deck: sample_cal, each driver input and the run's stop time."""
+    schedule = precharge_schedule(frames, period)
+    stop = schedule[-1]["read"] + PRECHARGE_READ_CYCLES * period
+    lines = ["* frame table written by python -m newsar.model%s, clock period %.6g ns" % (label, period * 1e9),
+             ".csparam precharge_stop=%.6g" % stop]
+
+    # gates on from the start, off at every opening, on again at every restore
+    changes = []
+    for times in schedule:
+        changes += [(times["open"], False), (times["restore"], True)]
+    lines.append("vsample_cal sample_cal_s 0 %s" % logic_pwl(changes[:-1], initial=True))
+
+    # the last frame's own plates are never restored inside the run
+    for side in SIDES:
+        for cap, plate in enumerate(PLATES):
+            changes = []
+            for frame, times in list(zip(frames, schedule))[:-1]:
+                if cap in (frame.lowered_p if side == "p" else frame.lowered_n):
+                    changes += [(times["lower"], True), (times["restore"], False)]
+            name = "l%s%s" % (side, plate[1:])
+            lines.append("v%s %s_s 0 %s" % (name, name, logic_pwl(changes)))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return schedule
+
+
+def read_precharge(run_dir, schedule):
+    """Top-plate difference, P minus N, half a cycle after each frame's gates open."""
+    waves = read_wrdata(Path(run_dir) / "precharge.dat", ["topp", "topn"])
+    time = waves["time"]
+    residues = []
+    for times in schedule:
+        moment = times["read"]
+        if moment < time[0] or moment > time[-1]:
+            raise MeasurementError("precharge.dat ends before %g s" % moment)
+        residues.append(float(np.interp(moment, time, waves["topp"]) - np.interp(moment, time, waves["topn"])))
+    if max(abs(value) for value in residues) > 0.05:
+        raise MeasurementError("a precharge residue of %.3g V is no settling error, see precharge.dat"
+                               % max(abs(value) for value in residues))
+    return tuple(residues)
+
+
+def precharge_residues(run_dir, frames, period, label=""):
+    """Run the precharge deck on the frames of one calibration; the residue of each frame, in volts."""
+    schedule = write_precharge_frames(Path(run_dir) / PRECHARGE_FRAMES, frames, period, label)
+    process = run_deck(run_dir, "precharge", PRECHARGE_DECK)
+    printed(finish(run_dir, "precharge", process), "precharge_done")
+    return read_precharge(run_dir, schedule)
 
 
 # ALL BLOCKS

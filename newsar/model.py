@@ -60,6 +60,11 @@ DEFERRED = 7                # C3 P decisions from S4 on, final included
 DIVIDE_STEPS = 10           # quotient bits of the sub unit divider
 CONVERSION_CAPS = (C1, C2, C3, C4, C5, C6, C7, S4, S2, S1)
 
+# PRECHARGE CYCLES OF THE CALIBRATION FRAMES
+# offset A and B, sub-DAC P and N, then C3, C2 and C1, P and N
+PRECHARGE_CYCLES = (2, 2, 2, 2, 1, 1, 1, 1, 1, 1)
+CLOCK_HZ = 104e6
+
 # MEASUREMENT RECORDS
 RAMP_SAMPLES = 2**20
 RAMP_SPAN_V = 1.06          # beyond full scale on either side, so both end codes fill
@@ -82,7 +87,7 @@ SUB_DAC_UNITS = 8
 SUB_DAC_IDEAL_CU = SUB_DAC_UNITS * BRIDGE_CU / (BRIDGE_CU + sum(SUB_UNITS))
 
 EFFECTS = ("capacitor_errors", "bridge_parasitic", "top_plate_charge", "ktc", "sampling_distortion",
-           "comparator_noise", "comparator_offset")
+           "comparator_noise", "comparator_offset", "precharge_residue")
 WITHOUT_VARIABLE = "MODEL_WITHOUT"
 
 LINEARITY_FILE = "model_linearity.csv"
@@ -132,6 +137,7 @@ class FrontEnd:
     tau_p: tuple = (0.0,)                # tracking time constant against (v - VCM), s
     tau_n: tuple = (0.0,)
     held_error: tuple = (0.0,)           # held minus input difference against the input difference, V
+    precharge_v: tuple = ()              # top-plate difference at the start of each calibration frame
     rng: np.random.Generator = field(default_factory=lambda: np.random.default_rng(DEFAULT_SEED))
 
     def quiet(self):
@@ -159,6 +165,11 @@ class FrontEnd:
         if self.ktc_v == 0.0:
             return np.zeros(shape)
         return self.rng.normal(0.0, math.sqrt(2.0) * self.ktc_v, shape)
+
+    def frame_start(self, frame):
+        """Top-plate difference sampled at the start of calibration frame `frame`, counted from offset A."""
+        residue = self.precharge_v[frame] if frame < len(self.precharge_v) else 0.0
+        return self.sampled_noise(1) + residue
 
     def seen(self, top, trim):
         """Top-plate difference as the comparator sees it, offset and trim included, noise not."""
@@ -216,6 +227,7 @@ class Controller:
         self.code_bias = CODE_BIAS
         self.trim = TRIM_RESET
         self.cal_fault = False
+        self.frames = []                 # extract.Frame of each calibration frame, in order
 
     # weights in 1/2048 LSB
     def weight(self, cap):
@@ -261,18 +273,30 @@ class Controller:
         self.trim = trim
         self.check_saturation(decisions)
 
+    def record_frame(self, caps, decisions, target=None, on_p=True):
+        lowered = {True: [], False: []}
+        if target is not None:
+            lowered[on_p].append(target)
+        for cap, comp in zip(caps, decisions):
+            lowered[bool(comp[0])].append(cap)
+        self.frames.append(extract.Frame(precharge_cycles=PRECHARGE_CYCLES[len(self.frames)],
+                                         lowered_p=tuple(sorted(lowered[True])),
+                                         lowered_n=tuple(sorted(lowered[False]))))
+
     def offset_frame(self, analog):
-        top = analog.sampled_noise(1)
+        top = analog.frame_start(len(self.frames))
         caps = CONVERSION_CAPS
         _, decisions = self.bit_cycle(analog, top, caps, [self.weight(cap) for cap in caps],
                                       self.final_weight(S1), 0)
         self.check_saturation(decisions)
+        self.record_frame(caps, decisions)
         return [bool(comp[0]) for comp in decisions]
 
     def measure_frame(self, analog, target, on_p, caps, magnitudes, final, start):
-        top = analog.lower_one(analog.sampled_noise(1), target, on_p)
+        top = analog.lower_one(analog.frame_start(len(self.frames)), target, on_p)
         total, decisions = self.bit_cycle(analog, top, caps, magnitudes, final, start)
         self.check_saturation(decisions)
+        self.record_frame(caps, decisions, target, on_p)
         return int(total[0]), [bool(comp[0]) for comp in decisions]
 
     def sub_frames(self, analog):
@@ -322,6 +346,8 @@ class Controller:
         self.code_bias = bias
 
     def calibrate(self, analog):
+        self.frames = []
+
         # The trim search and the measurement frames run with the preamp in
         # its quiet setting, the offset frames in its conversion setting.
         quiet = analog.calibrating()
@@ -606,6 +632,24 @@ def comparator_offset(comparator, on=True):
     return {"offset_v": comparator.offset_v if on else 0.0, "trim_step_v": comparator.trim_step_v}
 
 
+def precharge_residue(residues, on=True):
+    """Top-plate difference at the start of each calibration frame from the precharge deck, or none."""
+    return {"precharge_v": tuple(residues) if on and residues is not None else ()}
+
+
+def precharge_frames(analog):
+    """The calibration frames of this front end with ideal precharge and noise off, as the deck replays them."""
+    controller = Controller()
+    controller.calibrate(dataclasses.replace(analog.quiet(), precharge_v=()))
+    return controller.frames
+
+
+def with_precharge(analog, run_dir, period=1.0 / CLOCK_HZ, label=""):
+    """The same front end with the precharge residues that the deck gives for its own calibration frames."""
+    residues = extract.precharge_residues(run_dir, precharge_frames(analog), period, label)
+    return dataclasses.replace(analog, **precharge_residue(residues))
+
+
 def effects_off(names):
     """Checked set of effect names, from option values or a list separated by commas or spaces."""
     off = set()
@@ -623,8 +667,15 @@ def temperature_c():
     return float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
-def front_end(array, tracking=None, comparator=None, vref=1.0, seed=DEFAULT_SEED, without=()):
-    """Front end of one corner and sample. Effects named in `without` take their ideal values."""
+def clock_hz():
+    return float(os.environ.get("SIGNOFF_FCLK") or CLOCK_HZ)
+
+
+def front_end(array, tracking=None, comparator=None, vref=1.0, seed=DEFAULT_SEED, without=(), precharge=None):
+    """Front end of one corner and sample. Effects named in `without` take their ideal values.
+
+    `precharge` holds the residue of each calibration frame (with_precharge runs the deck).
+    """
     off = effects_off(without)
     options = {"vref": vref, "rng": np.random.default_rng(seed)}
     steps = capacitor_errors(array, "capacitor_errors" not in off)
@@ -636,6 +687,7 @@ def front_end(array, tracking=None, comparator=None, vref=1.0, seed=DEFAULT_SEED
     if comparator is not None:
         options.update(comparator_noise(comparator, "comparator_noise" not in off))
         options.update(comparator_offset(comparator, "comparator_offset" not in off))
+    options.update(precharge_residue(precharge, "precharge_residue" not in off))
     return FrontEnd(**options)
 
 
@@ -692,6 +744,8 @@ def main(argv=None):
         vref = extract.header_parameter(header, "vref")
         array, tracking, comparator = extract.extract_all(run_dir, header, netlist, vref)
         analog = front_end(array, tracking, comparator, vref, seed, off)
+        if "precharge_residue" not in off:
+            analog = with_precharge(analog, run_dir, 1.0 / clock_hz(), ", " + label)
         measured = measure_front_end(analog)
         locked, extra = summary(measured)
         write_linearity(run_dir / LINEARITY_FILE, measured.linearity, measured.raw, label)
@@ -738,6 +792,8 @@ def main(argv=None):
             record.write("%s = %.6g\n" % (name, value))
         record.write("steps_p = %s\n" % " ".join("%.6g" % value for value in array.steps_p))
         record.write("steps_n = %s\n" % " ".join("%.6g" % value for value in array.steps_n))
+        record.write("precharge_mv = %s\n" % (" ".join("%.4f" % (1e3 * value) for value in analog.precharge_v)
+                                                or "none"))
         record.write("effects_on = %s\n" % (" ".join(on) or "none"))
         record.write("effects_off = %s\n" % (" ".join(without) or "none"))
     return 0

@@ -57,7 +57,7 @@ def test_place_links_the_corner_and_copies_the_decks(tmp_path):
         extract.place(run_dir, header, netlist)
     assert (run_dir / "header.spice").resolve() == header.resolve()
     assert (run_dir / "netlist.spice").resolve() == netlist.resolve()
-    for name in list(extract.DECKS.values()) + [source.name for source in extract.INCLUDES]:
+    for name in list(extract.DECKS.values()) + [extract.PRECHARGE_DECK] + [source.name for source in extract.INCLUDES]:
         assert (run_dir / name).is_file()
 
 

@@ -95,19 +95,21 @@ FIELDS = {
     "sampling_distortion": ("tau_p", "tau_n", "held_error"),
     "comparator_noise": ("noise_v", "noise_cal_v"),
     "comparator_offset": ("offset_v",),
+    "precharge_residue": ("precharge_v",),
 }
 IDEAL = {"charge_p": None, "charge_n": None, "ktc_v": 0.0, "tau_p": (0.0,), "tau_n": (0.0,), "held_error": (0.0,), "noise_v": 0.0,
-         "noise_cal_v": 0.0, "offset_v": 0.0}
+         "noise_cal_v": 0.0, "offset_v": 0.0, "precharge_v": ()}
 
 
 @pytest.mark.parametrize("name", EFFECTS)
 def test_an_effect_off_changes_its_own_fields_only(name):
     blocks = (block_array(0.97, random_errors(2), random_errors(3), curve=LOW_SIDE_CURVE), block_tracking(),
               block_comparator())
-    full = model.front_end(*blocks)
-    without = model.front_end(*blocks, without=[name])
+    precharge = (0.1e-3, -0.2e-3, 0.3e-3, 0.0, 0.1e-3, -0.4e-3, 0.2e-3, -0.3e-3, 0.4e-3, 0.8e-3)
+    full = model.front_end(*blocks, precharge=precharge)
+    without = model.front_end(*blocks, without=[name], precharge=precharge)
     for field in ("steps_p", "steps_n", "charge_p", "charge_n", "ktc_v", "tau_p", "tau_n", "held_error", "noise_v", "noise_cal_v",
-                  "offset_v", "trim_step_v"):
+                  "offset_v", "trim_step_v", "precharge_v"):
         changed = not np.array_equal(np.asarray(getattr(full, field)), np.asarray(getattr(without, field)))
         assert changed == (field in FIELDS[name]), field
         if changed and field in IDEAL:
