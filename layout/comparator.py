@@ -52,15 +52,16 @@ def dummy(kind, w, l, rail):
 
 
 class Block:
-    def __init__(self, name, ports, rails):
+    def __init__(self, name, ports, rails, centred=True):
         self.name = name
+        self.centred = centred              # rows centred on x = 0, or ending there
         self.ports = ports
         self.rails = rails                  # {"n": "vss", "p": "vdda"}
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.rows = []
-        self.extra = []                     # (net, x, y, layer) spots that join trunks from other shapes
+        self.capacitors = []                # MIM sizes, placed by the block's own code
 
     # DRAWING
     def rect(self, layer, x1, y1, x2, y2):
@@ -87,7 +88,7 @@ class Block:
 
     def via3(self, x, y):
         self.square(VIA3, x, y, 100)
-        self.rect(MET3, x - 200, y - 200, x + 200, y + 200)
+        self.rect(MET3, x - 250, y - 250, x + 250, y + 250)
         self.rect(MET4, x - 200, y - 200, x + 200, y + 200)
 
     def label(self, text, x, y):
@@ -99,13 +100,10 @@ class Block:
         self.rows.append(devices)
 
     def generate(self):
-        wanted = {}
+        wanted = {("cap", w, l): ("sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l}) for w, l in self.capacitors}
         for row in self.rows:
             for device in row:
-                if device.kind == "cap":
-                    wanted[device.key] = ("sky130_fd_pr__cap_mim_m3_1", {"w": device.w, "l": device.l})
-                else:
-                    wanted[device.key] = (MODEL[device.kind], {"w": device.w, "l": device.l, "guard": 0, "topc": 0})
+                wanted[device.key] = (MODEL[device.kind], {"w": device.w, "l": device.l, "guard": 0, "topc": 0})
         self.cells = generate(self.layout, wanted)
 
     def terminals(self, cell_index):
@@ -123,7 +121,8 @@ class Block:
     def build(self):
         self.generate()
         self.channels = []                  # [{net: [x, ...]}, y of first track]
-        self.taps = []                      # (rail, y, x1, x2)
+        self.taps = []                      # (rail, kind, y, x1, x2)
+        self.bands = []                     # device rows, free of metal3
         y = 0
         for devices in self.rows:
             kind = devices[0].kind[0]
@@ -137,7 +136,8 @@ class Block:
             tap_y = y + 400
             y = tap_y + 700
             width = sum(box.width() for box, _, _ in geometry) + DEVICE_GAP * (len(devices) - 1)
-            x = snap(-width / 2)
+            x = snap(-width / 2) if self.centred else -width
+            left_edge = x
             row_bottom = y
             row_top = y
             top = {}
@@ -157,8 +157,15 @@ class Block:
                 self.via1(gx, gy)
                 bottom[device.nets["g"]].append((gx, gy))
                 x += box.width() + DEVICE_GAP
-            left_edge, right_edge = snap(-width / 2), x - DEVICE_GAP
+            right_edge = x - DEVICE_GAP
+            self.bands.append((row_bottom, row_top))
             self.taps.append((self.rails[kind], kind, tap_y, left_edge, right_edge))
+
+            # A second strip over rows taller than 8 um keeps every pdiff within
+            # 15 um of a tap (LU.3).
+            if row_top - row_bottom > 8000:
+                self.taps.append((self.rails[kind], kind, row_top + 700, left_edge, right_edge))
+                row_top += 1100
             if kind == "p":
                 self.rect(NWELL, left_edge - 300, tap_y - 600, right_edge + 300, row_top + 300)
             self.channels.append((bottom, bottom_y, -1))
@@ -211,18 +218,15 @@ class Block:
             self.via1(trunk_x[rail], y)
             spans[rail].append(y)
 
-        # OTHER JOINS
-        for net, x, y in self.extra:
-            spans[net].append(y)
+        self.trunk_x, self.spans = trunk_x, spans
 
-        # TRUNKS AND PORTS
-        top_y = max(max(values) for values in spans.values() if values) + 600
-        for net, x in trunk_x.items():
-            low = min(spans[net]) if spans[net] else top_y
+    def trunks(self):
+        top_y = max(max(values) for values in self.spans.values() if values) + 600
+        for net, x in self.trunk_x.items():
+            low = min(self.spans[net]) if self.spans[net] else top_y
             self.rect(MET2, x - TRUNK_WIDTH // 2, low - 300, x + TRUNK_WIDTH // 2, top_y + 300)
             if net in self.ports:
                 self.label(net, x, top_y)
-        self.trunk_x = trunk_x
 
     def write(self):
         OUTPUT.mkdir(parents=True, exist_ok=True)
@@ -284,8 +288,112 @@ def latch():
     block.build()
     block.wire(["inp", "inn", "outa", "outb", "dropa", "dropb", "seta", "setb", "eq", "eqb",
                 "q", "qb", "clk", "vss", "vdda"])
+    block.trunks()
+    block.write()
+
+
+def trim_leg(row, column):
+    """Leg of each unit in the 8 x 8 trim array: halved checkerboards, nested."""
+    if (row + column) % 2 == 0:
+        return "leg5"
+    if row % 2 == 0:
+        return "leg4"
+    i, j = (row - 1) // 2, column // 2
+    if (i + j) % 2 == 0:
+        return "leg3"
+    if i % 2 == 0:
+        return "leg2"
+    a, b = (i - 1) // 2, j // 2
+    if (a + b) % 2 == 0:
+        return "leg1"
+    return "leg0" if a == 0 else "outn"     # outn is the balance unit, always on
+
+
+def preamp():
+    ports = ["inp", "inn", "outp", "outn", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
+             "quiet", "pbias", "nbias", "vdda", "vss"]
+    block = Block("preamp", ports, {"n": "vss", "p": "vdda"}, centred=False)
+    n, p = "vss", "vdda"
+    bits = range(5, -1, -1)
+
+    # TRIM INVERTERS
+    block.add_row([Device(f"invn{k}", "n", 0.42, 0.15, f"trimb{k}", f"trim{k}", n) for k in bits])
+    block.add_row([Device(f"invp{k}", "p", 0.84, 0.15, f"trimb{k}", f"trim{k}", p) for k in bits])
+
+    # TRIM UNITS
+    # The balance unit sits in the top row, next to the steering row, so that
+    # outn reaches into the array by one row only.
+    unit_dummy = dummy("n", 1, 14, n)
+    block.add_row([unit_dummy] * 10)
+    for row in range(8):
+        units = [Device("unit", "n", 1, 14, trim_leg(row, column), "nbias", n) for column in range(8)]
+        block.add_row([unit_dummy] + units + [unit_dummy])
+    block.add_row([unit_dummy] * 10)
+
+    # STEERING AND QUIET SWITCHES
+    steering = [Device("quietswp", "n", 4, 0.15, "qp", "quiet", n)]
+    for k in bits:
+        steering += [Device(f"steerp{k}", "n", 0.42, 0.15, "outp", f"trim{k}", f"leg{k}"),
+                     Device(f"steern{k}", "n", 0.42, 0.15, "outn", f"trimb{k}", f"leg{k}", mirror=True)]
+    steering.append(Device("quietswn", "n", 4, 0.15, "qn", "quiet", n, mirror=True))
+    block.add_row(steering)
+
+    # LOADS AND BLEED HALVES
+    # Each bleed half is split in two, so that every half and both loads are
+    # mirrored about the row centre.
+    halves = [("outp", "outp"), ("outn", "outn"), ("outp", "outn"), ("outn", "outp")]
+    left = [Device("bleed", "n", 3.5, 0.35, drain, gate, n) for drain, gate in halves]
+    right = [Device("bleed", "n", 3.5, 0.35, drain, gate, n, mirror=True) for drain, gate in reversed(halves)]
+    block.add_row([dummy("n", 3.5, 0.35, n)] + left
+                  + [Device("loadp", "n", 0.42, 1, "outp", "outp", n),
+                     Device("loadn", "n", 0.42, 1, "outn", "outn", n, mirror=True)]
+                  + right + [dummy("n", 3.5, 0.35, n)])
+
+    # INPUT PAIR, COMMON CENTROID
+    pair = {"a": ("outn", "inp"), "b": ("outp", "inn")}
+    for pattern in ("abba", "baab"):
+        units = [Device("pair", "pl", 3, 0.35, *pair[side], "tail", mirror=index > 1)
+                 for index, side in enumerate(pattern)]
+        block.add_row([dummy("pl", 3, 0.35, p)] + units + [dummy("pl", 3, 0.35, p)])
+
+    # TAIL
+    block.add_row([Device(f"tail{index}", "pl", 16, 1, "tail", "pbias", p) for index in range(4)])
+    block.capacitors.append((8, 8))
+
+    block.build()
+    block.wire(["outp", "outn", "tail", "inp", "inn", "pbias", "nbias", "quiet",
+                *[f"leg{k}" for k in bits], *[f"trimb{k}" for k in bits], *[f"trim{k}" for k in bits],
+                "vss", "vdda", "qp", "qn"])
+
+    # QUIET CAPACITORS
+    # Both sit right of the trunks, level with the tail row, where no metal3
+    # track crosses the trunks. The top plates come in on metal4 and the
+    # bottom plates on metal3 from the right, past the last trunks.
+    band_bottom, band_top = block.bands[-1]
+    cap_cell = block.cells[("cap", 8, 8)]
+    box = block.layout.cell(cap_cell).bbox()
+    cap_x = block.trunk_x["qn"] + 1500 - box.left
+    for number, (top, bottom) in enumerate((("outp", "qp"), ("outn", "qn"))):
+        cap_y = band_bottom + 600 + number * (box.height() + 1500) - box.bottom
+        block.top.insert(db.CellInstArray(cap_cell, db.Trans(db.Vector(cap_x, cap_y))))
+        strap_y = min(cap_y, band_top - 600)
+        x = block.trunk_x[top]
+        block.rect(MET4, x - 200, strap_y - 300, cap_x, strap_y + 300)
+        block.via3(x, strap_y)
+        block.via2(x, strap_y)
+        block.spans[top].append(strap_y)
+        plate_y = cap_y + box.bottom + 600
+        x = block.trunk_x[bottom]
+        block.rect(MET3, x - 200, plate_y - 300, cap_x + box.left + 600, plate_y + 300)
+        block.via2(x, plate_y)
+        block.spans[bottom].append(plate_y)
+
+    # outp runs as far down as outn, which reaches the balance unit.
+    block.spans["outp"].append(min(block.spans["outn"]))
+    block.trunks()
     block.write()
 
 
 if __name__ == "__main__":
     latch()
+    preamp()
