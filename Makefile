@@ -5,6 +5,7 @@ CORNER ?= tt
 include mk/logic.mk
 include mk/flow.mk
 include mk/array.mk
+include mk/comparator.mk
 include mk/datasheet.mk
 include mk/study.mk
 

@@ -20,8 +20,11 @@ TRACK_WIDTH = 400
 TRUNK_PITCH = 900                           # metal2 trunks right of the rows
 TRUNK_WIDTH = 400
 STUB_WIDTH = 280
-ROW_GAP = 1600                              # keeps nwells of separate rows 1.27 um apart
+CROSSOVER = 1000                            # half length of a crossover at the axis
+AXIS_CLEARANCE = 400                        # least |x| of a stub on a mirrored net
+ROW_GAP = 600
 
+FLIP = {"left": "right", "right": "left"}
 MODEL = {
     "n": "sky130_fd_pr__nfet_01v8",
     "nl": "sky130_fd_pr__nfet_01v8_lvt",
@@ -37,14 +40,30 @@ def snap(value):
 class Device:
     """One transistor: kind, w, l and its drain, gate and source nets."""
 
-    def __init__(self, name, kind, w, l, d, g, s, mirror=False):
+    def __init__(self, name, kind, w, l, d, g, s, mirror=False, turned=False):
         self.name, self.kind, self.w, self.l = name, kind, w, l
         self.nets = {"d": d, "g": g, "s": s}
         self.mirror = mirror                # drain on the left, for the right half of a mirrored pair
+        self.turned = turned                # gate along x, drain up, source and gate down
 
     @property
     def key(self):
         return (self.kind, self.w, self.l)
+
+
+class Capacitor:
+    """A MIM capacitor placed in a row, its plates led outwards through the row's own band."""
+
+    def __init__(self, name, w, l, top, bottom, mirror=False):
+        self.name, self.w, self.l = name, w, l
+        self.top_net, self.bottom_net = top, bottom
+        self.mirror = mirror
+        self.kind = "cap"
+        self.nets = {}
+
+    @property
+    def key(self):
+        return ("cap", self.w, self.l)
 
 
 def dummy(kind, w, l, rail):
@@ -52,16 +71,20 @@ def dummy(kind, w, l, rail):
 
 
 class Block:
-    def __init__(self, name, ports, rails, centred=True):
+    def __init__(self, name, ports, rails, partner, one_sided=(), spread=(), crossing=None):
         self.name = name
-        self.centred = centred              # rows centred on x = 0, or ending there
+        self.crossing = dict(crossing or {})  # nets led across the axis to one trunk, {net: its side}
+        self.crossing.update({self.mirror_of(partner, net): FLIP[side] for net, side in self.crossing.items()})
+        self.critical = set(spread) | set(self.crossing)
+        self.spread = set(spread) | {self.mirror_of(partner, net) for net in spread}
+        self.one_sided = set(one_sided)     # nets with a left trunk only, where the mirror does not matter
+        self.partner = {**partner, **{b: a for a, b in partner.items()}}
         self.ports = ports
         self.rails = rails                  # {"n": "vss", "p": "vdda"}
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.rows = []
-        self.capacitors = []                # MIM sizes, placed by the block's own code
 
     # DRAWING
     def rect(self, layer, x1, y1, x2, y2):
@@ -100,65 +123,153 @@ class Block:
         self.rows.append(devices)
 
     def generate(self):
-        wanted = {("cap", w, l): ("sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l}) for w, l in self.capacitors}
+        wanted = {}
         for row in self.rows:
             for device in row:
-                wanted[device.key] = (MODEL[device.kind], {"w": device.w, "l": device.l, "guard": 0, "topc": 0})
+                if device.kind == "cap":
+                    wanted[device.key] = ("sky130_fd_pr__cap_mim_m3_1", {"w": device.w, "l": device.l})
+                else:
+                    wanted[device.key] = (MODEL[device.kind], {"w": device.w, "l": device.l, "guard": 0, "topc": 0})
         self.cells = generate(self.layout, wanted)
 
-    def terminals(self, cell_index):
-        """Diffusion box, source/drain metal1 strips (left, right) and the gate pad."""
-        cell = self.layout.cell(cell_index)
-        diff = cell.bbox_per_layer(self.layout.layer(*DIFF))
-        metal = [shape.bbox() for shape in cell.shapes(self.layout.layer(*MET1)).each()]
+    def terminals(self, device):
+        """Cell box and the terminals: (terminal, x, y, up, upright via)."""
+        cell = self.layout.cell(self.cells[device.key])
+        if device.kind == "cap":
+            return cell.bbox(), []
+        turn = db.Trans(db.Trans.R90 if device.turned else db.Trans.R0)
+        diff = turn * cell.bbox_per_layer(self.layout.layer(*DIFF))
+        metal = [turn * shape.bbox() for shape in cell.shapes(self.layout.layer(*MET1)).each()]
+        if device.turned:
+            strips = sorted((box for box in metal if box.left <= diff.center().x <= box.right), key=lambda b: b.bottom)
+            pads = [box for box in metal if box.left > diff.right]
+            if len(strips) != 2 or len(pads) != 1:
+                sys.exit(f"{cell.name}: expected two strips and one gate pad")
+            source, drain = strips
+            terminals = [("s", source.center().x, source.center().y, False, False),
+                         ("d", drain.center().x, drain.center().y, True, False),
+                         ("g", pads[0].center().x, pads[0].center().y, False, True)]
+            return turn * cell.bbox(), terminals
         strips = sorted((box for box in metal if box.bottom <= diff.center().y <= box.top), key=lambda b: b.left)
         pads = [box for box in metal if box.top < diff.bottom]
         if len(strips) != 2 or len(pads) != 1:
             sys.exit(f"{cell.name}: expected two strips and one gate pad")
-        return cell.bbox(), strips, pads[0]
+        left, right = strips
+        if device.mirror:
+            left, right = right, left
+        return cell.bbox(), [("s", left.center().x, left.center().y, True, True),
+                             ("d", right.center().x, right.center().y, True, True),
+                             ("g", pads[0].center().x, pads[0].center().y, False, False)]
+
+    # MIRROR
+    @staticmethod
+    def mirror_of(partner, net):
+        return {**partner, **{b: a for a, b in partner.items()}}.get(net, net)
+
+    def mirror(self, net):
+        return self.partner.get(net, net)
+
+    def side_of(self, net, x):
+        if net in self.one_sided:
+            return "left"
+        if self.mirror(net) == net:
+            return "both"
+        if x == 0:
+            sys.exit(f"{self.name}: {net} has a terminal on the axis")
+        return "left" if x < 0 else "right"
+
+    def pieces(self, spots):
+        """Split a channel's spots into pieces that never cross x = 0, except for self-mirrored nets."""
+        pieces = {}
+        for net, points in spots.items():
+            for x, y in points:
+                pieces.setdefault((net, self.side_of(net, x)), []).append((x, y))
+        return pieces
+
+    def slot_rows(self, pieces, upward):
+        """Track index of each slot, the critical nets nearest the row, each followed by a spare track."""
+        slots = sorted({self.slot(piece) for piece in pieces},
+                       key=lambda slot: (slot[0] not in self.critical, slot))
+        rows, index = {}, 0
+        for slot in slots:
+            rows[slot] = index
+            index += 2 if slot[0] in self.critical else 1
+        if not upward:
+            rows = {slot: index - 1 - row for slot, row in rows.items()}
+        return rows, index
+
+    def slot(self, piece):
+        net, side = piece
+        if side == "both":
+            return (net, side)
+        return min(piece, (self.mirror(net), FLIP[side]))
 
     # FLOORPLAN
+    # Each row has a channel of metal3 tracks under it for the gates and one
+    # over it for sources and drains. Metal2 stubs climb from the terminals to
+    # the tracks, and metal2 trunks beside the rows join the channels. Between
+    # the two channels of a row, metal3 is free for bars and capacitor leads.
     def build(self):
         self.generate()
-        self.channels = []                  # [{net: [x, ...]}, y of first track]
+        self.channels = []                  # (pieces, y of the first track)
+        self.leads = []                     # (net, side, y, x of the inner end), on metal3 in a row's band
         self.taps = []                      # (rail, kind, y, x1, x2)
-        self.bands = []                     # device rows, free of metal3
+        self.rows_drawn = []                # (y1, y2, half width, free metal3 slots)
         y = 0
         for devices in self.rows:
-            kind = devices[0].kind[0]
-            geometry = [self.terminals(self.cells[device.key]) for device in devices]
-            gate_nets = sorted({device.nets["g"] for device in devices})
-            bottom = {net: [] for net in gate_nets}
-            bottom_y = y + TRACK_PITCH // 2
-            y += len(gate_nets) * TRACK_PITCH + 200
+            kind = next(device.kind[0] for device in devices if device.kind != "cap")
+            geometry = [self.terminals(device) for device in devices]
+            width = sum(box.width() for box, _ in geometry) + DEVICE_GAP * (len(devices) - 1)
+            left_edge = snap(-width / 2)
+            row_y = y
 
-            # tap strip under the row
-            tap_y = y + 400
-            y = tap_y + 700
-            width = sum(box.width() for box, _, _ in geometry) + DEVICE_GAP * (len(devices) - 1)
-            x = snap(-width / 2) if self.centred else -width
-            left_edge = x
-            row_bottom = y
-            row_top = y
-            top = {}
-            for device, (box, strips, pad) in zip(devices, geometry):
-                dx = x - box.left
-                dy = row_bottom - box.bottom
-                self.top.insert(db.CellInstArray(self.cells[device.key], db.Trans(db.Vector(dx, dy))))
-                row_top = max(row_top, dy + box.top)
-                left, right = strips
-                if device.mirror:
-                    left, right = right, left
-                for strip, terminal in ((left, "s"), (right, "d")):
-                    sx, sy = dx + strip.center().x, dy + strip.center().y
-                    self.via1(sx, sy, upright=True)
-                    top.setdefault(device.nets[terminal], []).append((sx, sy))
-                gx, gy = dx + pad.center().x, dy + pad.center().y
-                self.via1(gx, gy)
-                bottom[device.nets["g"]].append((gx, gy))
+            # terminals along x
+            x = left_edge
+            placed = []
+            for device, (box, terminals) in zip(devices, geometry):
+                dx = x + box.right if device.kind == "cap" and device.mirror else x - box.left
+                placed.append((device, box, dx, terminals))
                 x += box.width() + DEVICE_GAP
             right_edge = x - DEVICE_GAP
-            self.bands.append((row_bottom, row_top))
+            down = {}
+            for device, box, dx, terminals in placed:
+                for terminal, tx, ty, up, _ in terminals:
+                    if not up:
+                        down.setdefault(device.nets[terminal], []).append((dx + tx, 0))
+            down_slots = self.slot_rows(self.pieces(down), False)[1]
+            y_channel = y + TRACK_PITCH // 2
+            y += down_slots * TRACK_PITCH + 200
+            free_bottom = y + 300
+            tap_y = y + 400
+            row_bottom = tap_y + 700
+            row_top = row_bottom
+
+            # devices and their stubs
+            down, up, caps = {}, {}, []
+            for device, box, dx, terminals in placed:
+                dy = row_bottom - box.bottom
+                if device.kind == "cap":
+                    turn = db.Trans.M90 if device.mirror else db.Trans.R0
+                    self.top.insert(db.CellInstArray(self.cells[device.key], db.Trans(turn, db.Vector(dx, dy))))
+                    caps.append((device, dx, dy, box))
+                    row_top = max(row_top, dy + box.top)
+                    continue
+                turn = db.Trans.R90 if device.turned else db.Trans.R0
+                self.top.insert(db.CellInstArray(self.cells[device.key], db.Trans(turn, db.Vector(dx, dy))))
+                row_top = max(row_top, dy + box.top)
+                for terminal, tx, ty, upward, upright in terminals:
+                    sx, sy = dx + tx, dy + ty
+                    self.via1(sx, sy, upright=upright)
+                    net = device.nets[terminal]
+
+                    # A stub of a mirrored net this close to the axis would bring
+                    # its track within 0.3 um of its partner's, so it steps out.
+                    if upward and self.mirror(net) != net and abs(sx) < AXIS_CLEARANCE:
+                        out = AXIS_CLEARANCE if sx > 0 else -AXIS_CLEARANCE
+                        self.rect(MET2, min(sx, out) - 140, sy - 160, max(sx, out) + 140, sy + 160)
+                        sx = out
+                    (up if upward else down).setdefault(net, []).append((sx, sy))
+            self.channels.append((self.pieces(down), y_channel, False))
             self.taps.append((self.rails[kind], kind, tap_y, left_edge, right_edge))
 
             # A second strip over rows taller than 8 um keeps every pdiff within
@@ -168,42 +279,177 @@ class Block:
                 row_top += 1100
             if kind == "p":
                 self.rect(NWELL, left_edge - 300, tap_y - 600, right_edge + 300, row_top + 300)
-            self.channels.append((bottom, bottom_y, -1))
-            top_y = row_top + 600 + TRACK_WIDTH // 2
-            self.channels.append((top, top_y, 1))
-            y = top_y + len(top) * TRACK_PITCH + ROW_GAP
+            y_channel = row_top + 600 + TRACK_WIDTH // 2
+            free_top = y_channel - TRACK_WIDTH // 2 - 300
+            slots = list(range(free_bottom + 200, free_top - 199, TRACK_PITCH))
+
+            # capacitor plates, top plate through metal4 and a via3 outside the plate
+            for device, dx, dy, box in caps:
+                outward = -1 if dx < 0 else 1
+                edge = dx + outward * box.right
+                centre_y = dy + box.center().y
+                top_y = min(slots, key=lambda s: abs(s - centre_y - 1500))
+                bottom_y = min((s for s in slots if s != top_y), key=lambda s: abs(s - centre_y + 1500))
+                slots.remove(top_y)
+                slots.remove(bottom_y)
+                via_x = edge + outward * 1450         # capm.11: 1.34 um from the plate to other metal3
+                self.rect(MET4, dx, top_y - 300, via_x, top_y + 300)
+                self.via3(via_x, top_y)
+                side = "left" if outward < 0 else "right"
+                self.leads.append((device.top_net, side, top_y, via_x))
+                self.leads.append((device.bottom_net, side, bottom_y, edge - outward * 600))
+            if caps:
+                slots = []
+
+            pieces = self.pieces(up)
+            self.channels.append((pieces, y_channel, True))
+            y = y_channel + self.slot_rows(pieces, True)[1] * TRACK_PITCH + ROW_GAP
+            half = max(-left_edge, right_edge) + (1750 if caps else 0)
+            self.rows_drawn.append((row_y, y - ROW_GAP, half, slots))
         self.height = y
-        self.right = max(max(x for x, _ in spots) for channel, _, _ in self.channels for spots in channel.values())
 
-    def wire(self, trunk_order):
-        nets_in = {}
-        for number, (channel, _, _) in enumerate(self.channels):
-            for net in channel:
-                nets_in.setdefault(net, set()).add(number)
-        for rail, *_ in self.taps:
-            nets_in.setdefault(rail, set()).add(-1)
-        trunked = [net for net in trunk_order if net in nets_in or net in self.ports]
-        missing = [net for net in nets_in if (len(nets_in[net]) > 1 or net in self.ports) and net not in trunked]
+    # TRUNKS
+    # A net has a trunk on each side where it or its mirror has a piece, as
+    # close to the rows it serves as the trunks placed before it allow. A net
+    # with pieces on both sides joins them through a bar in a row's band.
+    def wire(self, order):
+        found = [(net, side, first_y) for pieces, first_y, _ in self.channels for net, side in pieces]
+        found += [(net, side, y) for net, side, y, _ in self.leads]
+        sides, count = {}, {}
+        for net, side, _ in found:
+            sides.setdefault(net, set()).update({"left", "right"} if side == "both" else {side})
+            count[net] = count.get(net, 0) + 1
+        for rail in self.rails.values():
+            sides.setdefault(rail, set()).update({"left", "right"})
+            count[rail] = 2
+        needs = {net for net in sides if count[net] > 1 or net in self.ports or len(sides[net]) == 2}
+        needs |= {self.mirror(net) for net in needs}
+        missing = needs - set(order)
         if missing:
-            sys.exit(f"{self.name}: no trunk for {missing}")
-        trunk_x = {net: snap(self.right + 1500 + index * TRUNK_PITCH) for index, net in enumerate(trunked)}
-        spans = {net: [] for net in trunked}
+            sys.exit(f"{self.name}: no place in the trunk order for {sorted(missing)}")
+        trunk_sides = {net: sides.get(net, set()) | {FLIP[s] for s in sides.get(self.mirror(net), set())}
+                       for net in needs}
+        for net in self.one_sided & needs:
+            trunk_sides[net] = {"left"}
+        for net, side in self.crossing.items():
+            trunk_sides[net] = {side}
 
+        # track heights of every piece, then the spans each trunk must cover
+        self.track_y = {}
+        spans = {}
+        for index, (pieces, first_y, upward) in enumerate(self.channels):
+            rows = self.slot_rows(pieces, upward)[0]
+            for piece in pieces:
+                y = first_y + rows[self.slot(piece)] * TRACK_PITCH
+                self.track_y[(index, piece)] = y
+                net, side = piece
+                for s in (("left", "right") if side == "both" else (side,)):
+                    spans.setdefault((net, s), []).append(y)
+        for net, side, y, _ in self.leads:
+            spans.setdefault((net, side), []).append(y)
+        for rail, kind, y, *_ in self.taps:
+            for s in ("left", "right"):
+                spans.setdefault((rail, s), []).append(y)
+
+        # bars, a pair at a time, in the free band of a row the pair already spans
+        self.bars = []
+        pairs = [net for net in order if net in needs and len(trunk_sides[net]) == 2
+                 and self.mirror(net) != net and order.index(net) < order.index(self.mirror(net))]
+        for net in pairs:
+            ys = [y for n in (net, self.mirror(net)) for s in ("left", "right") for y in spans.get((n, s), [])]
+            middle = (min(ys) + max(ys)) / 2
+            rows = sorted((row for row in self.rows_drawn if len(row[3]) >= 2 and min(ys) <= row[0] <= max(ys)),
+                          key=lambda row: abs((row[0] + row[1]) / 2 - middle))
+            if not rows:
+                sys.exit(f"{self.name}: no band for the bars of {net}")
+            slots = rows[0][3]
+            for n in (net, self.mirror(net)):
+                y = slots.pop(0)
+                if net in self.spread and slots:
+                    slots.pop(0)
+                self.bars.append((n, y))
+                for s in ("left", "right"):
+                    spans.setdefault((n, s), []).append(y)
+
+        # trunk places, mirrored: the left trunk of a net pairs with the right one of its partner
+        self.trunk_x, self.spans = {}, {}
+        placed = {"left": [], "right": []}
+        for net in [n for n in order if n in needs]:
+            for side in ("left", "right"):
+                if side not in trunk_sides[net] or (net, side) in self.trunk_x:
+                    continue
+                partner = (self.mirror(net), FLIP[side])
+                ys = spans.get((net, side), []) + ([] if net in self.one_sided else spans.get(partner, []))
+                low, high = min(ys) - 300, max(ys) + 300
+                edge = max((half for y1, y2, half, _ in self.rows_drawn if y1 < high and y2 > low), default=0)
+                x = edge + 900
+                # A net's trunk keeps two pitches from its partner's, which
+                # would otherwise couple the two sides of the latch.
+                while any(abs(x - other) < TRUNK_PITCH * (2 if mate == self.mirror(net) != net else 1)
+                          and a < high + 600 and b > low - 600 for other, a, b, mate in placed[side]):
+                    x += 100
+                keys = [((net, side), -1 if side == "left" else 1)]
+                if net not in self.one_sided:
+                    keys.append((partner, 1 if side == "left" else -1))
+                for key, sign in keys:
+                    self.trunk_x[key] = sign * x
+                    self.spans[key] = (low, high)
+                placed["left"].append((x, low, high, net if side == "left" else self.mirror(net)))
+                placed["right"].append((x, low, high, self.mirror(net) if side == "left" else net))
+        self.draw_wires()
+
+    def draw_wires(self):
         # CHANNELS
-        for channel, first_y, _ in self.channels:
-            for index, (net, spots) in enumerate(sorted(channel.items())):
-                track_y = first_y + index * TRACK_PITCH
-                xs = [x for x, _ in spots]
-                if net in trunk_x:
-                    xs.append(trunk_x[net])
-                    spans[net].append(track_y)
-                    self.via2(trunk_x[net], track_y)
-                elif len(spots) < 2:
+        for index, (pieces, _, _) in enumerate(self.channels):
+            for piece, points in pieces.items():
+                net, side = piece
+                y = self.track_y[(index, piece)]
+                xs = [x for x, _ in points]
+                for key in ((net, "left"), (net, "right")):
+                    if key in self.trunk_x and side in ("both", key[1]):
+                        xs.append(self.trunk_x[key])
+                        self.via2(self.trunk_x[key], y)
+                if net in self.crossing and side != "both":
+                    xs.append(-CROSSOVER if side == "left" else CROSSOVER)
+                if len(xs) < 2:
                     sys.exit(f"{self.name}: {net} has one terminal only")
-                self.rect(MET3, min(xs) - 200, track_y - TRACK_WIDTH // 2, max(xs) + 200, track_y + TRACK_WIDTH // 2)
-                for x, y in spots:
-                    self.rect(MET2, x - STUB_WIDTH // 2, min(y, track_y) - 160, x + STUB_WIDTH // 2, max(y, track_y) + 160)
-                    self.via2(x, track_y)
+                self.rect(MET3, min(xs) - 200, y - TRACK_WIDTH // 2, max(xs) + 200, y + TRACK_WIDTH // 2)
+                for x, stub_y in points:
+                    self.rect(MET2, x - STUB_WIDTH // 2, min(stub_y, y) - 160, x + STUB_WIDTH // 2, max(stub_y, y) + 160)
+                    self.via2(x, y)
+
+        # CROSSOVERS
+        # A crossing pair changes tracks at the axis: one net on metal4, its
+        # partner on metal3, so that each half of the channel is the mirror of
+        # the other.
+        for index, (pieces, _, _) in enumerate(self.channels):
+            for net in sorted(n for n in self.crossing if n < self.mirror(n)):
+                for name, layer in ((net, MET4), (self.mirror(net), MET3)):
+                    ends = [(index, (name, side)) for side in ("left", "right")]
+                    if not all(key[1] in pieces for key in ends):
+                        continue
+                    y_left, y_right = (self.track_y[key] for key in ends)
+                    if layer == MET4:
+                        self.via3(-CROSSOVER, y_left)
+                        self.via3(CROSSOVER, y_right)
+                        self.rect(MET4, -CROSSOVER - 200, y_left - 200, 200, y_left + 200)
+                        self.rect(MET4, -200, min(y_left, y_right) - 200, 200, max(y_left, y_right) + 200)
+                        self.rect(MET4, -200, y_right - 200, CROSSOVER + 200, y_right + 200)
+                    else:
+                        self.rect(MET3, -CROSSOVER, y_left - 200, 200, y_left + 200)
+                        self.rect(MET3, -200, min(y_left, y_right) - 200, 200, max(y_left, y_right) + 200)
+                        self.rect(MET3, -200, y_right - 200, CROSSOVER, y_right + 200)
+
+        # LEADS AND BARS
+        for net, side, y, x in self.leads:
+            trunk = self.trunk_x[(net, side)]
+            self.rect(MET3, x, y - TRACK_WIDTH // 2, trunk, y + TRACK_WIDTH // 2)
+            self.via2(trunk, y)
+        for net, y in self.bars:
+            left, right = self.trunk_x[(net, "left")], self.trunk_x[(net, "right")]
+            self.rect(MET3, left - 200, y - TRACK_WIDTH // 2, right + 200, y + TRACK_WIDTH // 2)
+            self.via2(left, y)
+            self.via2(right, y)
 
         # TAP STRIPS
         for rail, kind, y, x1, x2 in self.taps:
@@ -211,22 +457,22 @@ class Block:
             self.rect(implant, x1 - 125, y - 375, x2 + 125, y + 375)
             self.rect(TAP, x1, y - 250, x2, y + 250)
             self.rect(LI, x1, y - 170, x2, y + 170)
-            self.rect(MET1, x1, y - 150, trunk_x[rail] + 200, y + 150)
+            left, right = self.trunk_x[(rail, "left")], self.trunk_x[(rail, "right")]
+            self.rect(MET1, left - 200, y - 150, right + 200, y + 150)
             for x in range(x1 + 200, x2 - 199, 500):
                 self.square(LICON, x, y, 85)
                 self.square(MCON, x, y, 85)
-            self.via1(trunk_x[rail], y)
-            spans[rail].append(y)
+            self.via1(left, y)
+            self.via1(right, y)
 
-        self.trunk_x, self.spans = trunk_x, spans
-
-    def trunks(self):
-        top_y = max(max(values) for values in self.spans.values() if values) + 600
-        for net, x in self.trunk_x.items():
-            low = min(self.spans[net]) if self.spans[net] else top_y
-            self.rect(MET2, x - TRUNK_WIDTH // 2, low - 300, x + TRUNK_WIDTH // 2, top_y + 300)
-            if net in self.ports:
-                self.label(net, x, top_y)
+        # TRUNKS AND PORTS
+        labelled = set()
+        for (net, side), x in sorted(self.trunk_x.items()):
+            low, high = self.spans[(net, side)]
+            self.rect(MET2, x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high)
+            if net in self.ports and net not in labelled:
+                self.label(net, x, high - 300)
+                labelled.add(net)
 
     def write(self):
         OUTPUT.mkdir(parents=True, exist_ok=True)
@@ -237,41 +483,24 @@ class Block:
 
 
 def latch():
-    block = Block("latch", ["inp", "inn", "clk", "q", "qb", "vdda", "vss"], {"n": "vss", "p": "vdda"})
+    ports = ["inp", "inn", "clk", "q", "qb", "vdda", "vss"]
+    partner = {"inp": "inn", "outa": "outb", "dropa": "dropb", "seta": "setb", "q": "qb", "qstack": "qbstack"}
+    block = Block("latch", ports, {"n": "vss", "p": "vdda"}, partner, spread=["dropa"], crossing={"outa": "left"})
     n, p = "vss", "vdda"
 
-    # STRONGARM, MIRRORED ABOUT X = 0
-    block.add_row([
-        Device("inp", "nl", 4, 0.15, "dropa", "inp", "foot"),
-        Device("tail", "n", 4, 0.15, "foot", "clk", n),
-        Device("inn", "nl", 4, 0.15, "dropb", "inn", "foot", mirror=True),
-    ])
+    # STRONGARM
+    # Every row is mirrored about x = 0 with the a and b nets exchanged, and so
+    # is the wiring. The clock couples into both sides alike, which the
+    # 1 mV decision needs far more than the wiring needs to be short.
+    block.add_row([Device("inp", "nl", 4, 0.15, "dropa", "inp", "foot")] * 3
+                  + [Device("tail", "n", 6, 0.15, "foot", "clk", n),
+                     Device("tail", "n", 6, 0.15, "foot", "clk", n, mirror=True)]
+                  + [Device("inn", "nl", 4, 0.15, "dropb", "inn", "foot", mirror=True)] * 3)
     block.add_row([
         Device("invna", "n", 0.42, 0.15, "seta", "outa", n),
         Device("crossna", "n", 1, 0.15, "outa", "outb", "dropa"),
-        Device("eqsw", "n", 1, 0.15, "inp", "eq", "inn"),
         Device("crossnb", "n", 1, 0.15, "outb", "outa", "dropb", mirror=True),
         Device("invnb", "n", 0.42, 0.15, "setb", "outb", n, mirror=True),
-    ])
-
-    # SR LATCH AND EQUALISER LOGIC
-    block.add_row([
-        Device("qn1", "n", 0.84, 0.15, "q", "setb", n),
-        Device("qn2", "n", 0.84, 0.15, "q", "qb", n),
-        Device("eqna", "n", 0.42, 0.15, "eqb", "seta", n),
-        Device("eqin", "n", 0.42, 0.15, "eq", "eqb", n),
-        Device("eqnb", "n", 0.42, 0.15, "eqb", "setb", n, mirror=True),
-        Device("qbn2", "n", 0.84, 0.15, "qb", "q", n, mirror=True),
-        Device("qbn1", "n", 0.84, 0.15, "qb", "seta", n, mirror=True),
-    ])
-    block.add_row([
-        Device("qp1", "p", 1.68, 0.15, "qstack", "setb", p),
-        Device("qp2", "p", 1.68, 0.15, "q", "qb", "qstack"),
-        Device("eqp1", "p", 0.84, 0.15, "eqstack", "seta", p),
-        Device("eqp2", "p", 0.84, 0.15, "eqb", "setb", "eqstack"),
-        Device("eqip", "p", 0.84, 0.15, "eq", "eqb", p),
-        Device("qbp2", "p", 1.68, 0.15, "qb", "q", "qbstack", mirror=True),
-        Device("qbp1", "p", 1.68, 0.15, "qbstack", "seta", p, mirror=True),
     ])
 
     # RESET AND CROSS-COUPLED PFETS
@@ -285,112 +514,105 @@ def latch():
         Device("resetdb", "p", 0.84, 0.15, "dropb", "clk", p, mirror=True),
         Device("invpb", "p", 0.84, 0.15, "setb", "outb", p, mirror=True),
     ])
+
+    # SR LATCH AND EQUALISER LOGIC
+    # eqip and the eqp stack break the mirror, on nets that hold still until a
+    # decision is made. The preamp equaliser sits here, beside its driver.
+    block.add_row([
+        Device("qp1", "p", 1.68, 0.15, "qstack", "setb", p),
+        Device("qp2", "p", 1.68, 0.15, "q", "qb", "qstack"),
+        Device("eqp1", "p", 1.68, 0.15, "eqstack", "seta", p),
+        Device("eqip", "p", 2, 0.15, "eq", "eqb", p),
+        Device("eqp2", "p", 1.68, 0.15, "eqb", "setb", "eqstack", mirror=True),
+        Device("qbp2", "p", 1.68, 0.15, "qb", "q", "qbstack", mirror=True),
+        Device("qbp1", "p", 1.68, 0.15, "qbstack", "seta", p, mirror=True),
+    ])
+    block.add_row([
+        Device("qn1", "n", 0.84, 0.15, "q", "setb", n),
+        Device("qn2", "n", 0.84, 0.15, "q", "qb", n),
+        Device("eqna", "n", 0.84, 0.15, "eqb", "seta", n),
+        Device("eqin", "n", 0.5, 0.15, "eq", "eqb", n),
+        Device("eqsw", "n", 1, 0.15, "inn", "eq", "inp"),
+        Device("eqin", "n", 0.5, 0.15, "eq", "eqb", n, mirror=True),
+        Device("eqnb", "n", 0.84, 0.15, "eqb", "setb", n, mirror=True),
+        Device("qbn2", "n", 0.84, 0.15, "qb", "q", n, mirror=True),
+        Device("qbn1", "n", 0.84, 0.15, "qb", "seta", n, mirror=True),
+    ])
     block.build()
-    block.wire(["inp", "inn", "outa", "outb", "dropa", "dropb", "seta", "setb", "eq", "eqb",
-                "q", "qb", "clk", "vss", "vdda"])
-    block.trunks()
+    block.wire(["outa", "outb", "dropa", "dropb", "foot", "clk", "inp", "inn", "seta", "setb", "q", "qb",
+                "qstack", "qbstack", "eq", "eqb", "eqstack", "vss", "vdda"])
     block.write()
-
-
-def trim_leg(row, column):
-    """Leg of each unit in the 8 x 8 trim array: halved checkerboards, nested."""
-    if (row + column) % 2 == 0:
-        return "leg5"
-    if row % 2 == 0:
-        return "leg4"
-    i, j = (row - 1) // 2, column // 2
-    if (i + j) % 2 == 0:
-        return "leg3"
-    if i % 2 == 0:
-        return "leg2"
-    a, b = (i - 1) // 2, j // 2
-    if (a + b) % 2 == 0:
-        return "leg1"
-    return "leg0" if a == 0 else "outn"     # outn is the balance unit, always on
 
 
 def preamp():
     ports = ["inp", "inn", "outp", "outn", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
              "quiet", "pbias", "nbias", "vdda", "vss"]
-    block = Block("preamp", ports, {"n": "vss", "p": "vdda"}, centred=False)
-    n, p = "vss", "vdda"
     bits = range(5, -1, -1)
+    partner = {"inp": "inn", "outp": "outn", "qp": "qn", **{f"trim{k}": f"trimb{k}" for k in bits}}
+    block = Block("preamp", ports, {"n": "vss", "p": "vdda"}, partner, one_sided=[f"leg{k}" for k in bits])
+    n, p = "vss", "vdda"
 
     # TRIM INVERTERS
     block.add_row([Device(f"invn{k}", "n", 0.42, 0.15, f"trimb{k}", f"trim{k}", n) for k in bits])
     block.add_row([Device(f"invp{k}", "p", 0.84, 0.15, f"trimb{k}", f"trim{k}", p) for k in bits])
 
     # TRIM UNITS
-    # The balance unit sits in the top row, next to the steering row, so that
-    # outn reaches into the array by one row only.
-    unit_dummy = dummy("n", 1, 14, n)
-    block.add_row([unit_dummy] * 10)
-    for row in range(8):
-        units = [Device("unit", "n", 1, 14, trim_leg(row, column), "nbias", n) for column in range(8)]
-        block.add_row([unit_dummy] + units + [unit_dummy])
-    block.add_row([unit_dummy] * 10)
+    # The units stand turned, so that a row of them is short. Each leg fills
+    # rows of its own, and the legs that steer to outn at code 32 have about
+    # as much wiring as leg5 on outp, because the wiring of a leg loads its
+    # output through the steering switch.
+    def unit(leg):
+        return Device("unit", "n", 1, 14, leg, "nbias", n, turned=True)
+
+    spare = Device("dummy", "n", 1, 14, n, n, n, turned=True)
+    mixed = ["leg0", None, "leg1", "leg1"] + ["leg2"] * 4 + ["leg3"] * 8
+    block.add_row([spare] * 18)
+    for legs in (["leg5"] * 16, ["leg5"] * 16, ["leg4"] * 16, mixed):
+        block.add_row([spare] + [unit(leg) if leg else spare for leg in legs] + [spare])
+    block.add_row([spare] * 18)
+
+    # BALANCE UNIT
+    block.add_row([spare, Device("balance", "n", 1, 14, "outn", "nbias", n, mirror=True, turned=True)])
 
     # STEERING AND QUIET SWITCHES
-    steering = [Device("quietswp", "n", 4, 0.15, "qp", "quiet", n)]
-    for k in bits:
-        steering += [Device(f"steerp{k}", "n", 0.42, 0.15, "outp", f"trim{k}", f"leg{k}"),
-                     Device(f"steern{k}", "n", 0.42, 0.15, "outn", f"trimb{k}", f"leg{k}", mirror=True)]
-    steering.append(Device("quietswn", "n", 4, 0.15, "qn", "quiet", n, mirror=True))
-    block.add_row(steering)
+    left = [Device("quietswp", "n", 4, 0.15, "qp", "quiet", n)]
+    left += [Device(f"steerp{k}", "n", 0.42, 0.15, "outp", f"trim{k}", f"leg{k}") for k in bits]
+    right = [Device(f"steern{k}", "n", 0.42, 0.15, "outn", f"trimb{k}", f"leg{k}", mirror=True) for k in reversed(bits)]
+    right.append(Device("quietswn", "n", 4, 0.15, "qn", "quiet", n, mirror=True))
+    block.add_row(left + right)
 
     # LOADS AND BLEED HALVES
-    # Each bleed half is split in two, so that every half and both loads are
-    # mirrored about the row centre.
-    halves = [("outp", "outp"), ("outn", "outn"), ("outp", "outn"), ("outn", "outp")]
-    left = [Device("bleed", "n", 3.5, 0.35, drain, gate, n) for drain, gate in halves]
-    right = [Device("bleed", "n", 3.5, 0.35, drain, gate, n, mirror=True) for drain, gate in reversed(halves)]
-    block.add_row([dummy("n", 3.5, 0.35, n)] + left
-                  + [Device("loadp", "n", 0.42, 1, "outp", "outp", n),
-                     Device("loadn", "n", 0.42, 1, "outn", "outn", n, mirror=True)]
-                  + right + [dummy("n", 3.5, 0.35, n)])
+    # Two rows, the second the first with outp and outn exchanged, so that
+    # every bleed half is both mirrored and centred.
+    def bleed(drain, gate, mirror=False):
+        return Device("bleed", "n", 3.5, 0.35, drain, gate, n, mirror=mirror)
 
-    # INPUT PAIR, COMMON CENTROID
+    end = dummy("n", 3.5, 0.35, n)
+    block.add_row([end, bleed("outp", "outp"), bleed("outp", "outn"),
+                   Device("loadp", "n", 0.42, 1, "outp", "outp", n),
+                   Device("loadn", "n", 0.42, 1, "outn", "outn", n, mirror=True),
+                   bleed("outn", "outp", True), bleed("outn", "outn", True), end])
+    block.add_row([end, bleed("outn", "outn"), bleed("outn", "outp"), dummy("n", 0.42, 1, n),
+                   dummy("n", 0.42, 1, n), bleed("outp", "outn", True), bleed("outp", "outp", True), end])
+
+    # INPUT PAIR
+    # abab over baba is common centroid and also mirrored with inp and inn
+    # exchanged.
     pair = {"a": ("outn", "inp"), "b": ("outp", "inn")}
-    for pattern in ("abba", "baab"):
+    for pattern in ("abab", "baba"):
         units = [Device("pair", "pl", 3, 0.35, *pair[side], "tail", mirror=index > 1)
                  for index, side in enumerate(pattern)]
         block.add_row([dummy("pl", 3, 0.35, p)] + units + [dummy("pl", 3, 0.35, p)])
 
-    # TAIL
-    block.add_row([Device(f"tail{index}", "pl", 16, 1, "tail", "pbias", p) for index in range(4)])
-    block.capacitors.append((8, 8))
+    # TAIL AND QUIET CAPACITORS
+    block.add_row([Capacitor("quietp", 8, 8, "outp", "qp")]
+                  + [Device("tail", "pl", 16, 1, "tail", "pbias", p, mirror=index > 1) for index in range(4)]
+                  + [Capacitor("quietn", 8, 8, "outn", "qn", mirror=True)])
 
     block.build()
-    block.wire(["outp", "outn", "tail", "inp", "inn", "pbias", "nbias", "quiet",
-                *[f"leg{k}" for k in bits], *[f"trimb{k}" for k in bits], *[f"trim{k}" for k in bits],
-                "vss", "vdda", "qp", "qn"])
-
-    # QUIET CAPACITORS
-    # Both sit right of the trunks, level with the tail row, where no metal3
-    # track crosses the trunks. The top plates come in on metal4 and the
-    # bottom plates on metal3 from the right, past the last trunks.
-    band_bottom, band_top = block.bands[-1]
-    cap_cell = block.cells[("cap", 8, 8)]
-    box = block.layout.cell(cap_cell).bbox()
-    cap_x = block.trunk_x["qn"] + 1500 - box.left
-    for number, (top, bottom) in enumerate((("outp", "qp"), ("outn", "qn"))):
-        cap_y = band_bottom + 600 + number * (box.height() + 1500) - box.bottom
-        block.top.insert(db.CellInstArray(cap_cell, db.Trans(db.Vector(cap_x, cap_y))))
-        strap_y = min(cap_y, band_top - 600)
-        x = block.trunk_x[top]
-        block.rect(MET4, x - 200, strap_y - 300, cap_x, strap_y + 300)
-        block.via3(x, strap_y)
-        block.via2(x, strap_y)
-        block.spans[top].append(strap_y)
-        plate_y = cap_y + box.bottom + 600
-        x = block.trunk_x[bottom]
-        block.rect(MET3, x - 200, plate_y - 300, cap_x + box.left + 600, plate_y + 300)
-        block.via2(x, plate_y)
-        block.spans[bottom].append(plate_y)
-
-    # outp runs as far down as outn, which reaches the balance unit.
-    block.spans["outp"].append(min(block.spans["outn"]))
-    block.trunks()
+    block.wire(["outp", "outn", "tail", "inp", "inn", "qp", "qn", "pbias", "quiet", "nbias",
+                *[f"leg{k}" for k in bits], *[name for k in bits for name in (f"trim{k}", f"trimb{k}")],
+                "vss", "vdda"])
     block.write()
 
 
