@@ -492,52 +492,54 @@ def latch():
     # Every row is mirrored about x = 0 with the a and b nets exchanged, and so
     # is the wiring. The clock couples into both sides alike, which the
     # 1 mV decision needs far more than the wiring needs to be short.
-    block.add_row([Device("inp", "nl", 4, 0.15, "dropa", "inp", "foot")] * 6
-                  + [Device("tail", "n", 6, 0.15, "foot", "clk", n)] * 2
-                  + [Device("tail", "n", 6, 0.15, "foot", "clk", n, mirror=True)] * 2
-                  + [Device("inn", "nl", 4, 0.15, "dropb", "inn", "foot", mirror=True)] * 6)
     block.add_row([
-        Device("invna", "n", 1.26, 0.15, "seta", "outa", n),
+        Device("inp", "nl", 4, 0.15, "dropa", "inp", "foot"),
+        Device("tail", "n", 2, 0.15, "foot", "clk", n),
+        Device("tail", "n", 2, 0.15, "foot", "clk", n, mirror=True),
+        Device("inn", "nl", 4, 0.15, "dropb", "inn", "foot", mirror=True),
+    ])
+    block.add_row([
+        Device("invna", "n", 0.42, 0.15, "seta", "outa", n),
         Device("crossna", "n", 1, 0.15, "outa", "outb", "dropa"),
         Device("crossnb", "n", 1, 0.15, "outb", "outa", "dropb", mirror=True),
-        Device("invnb", "n", 1.26, 0.15, "setb", "outb", n, mirror=True),
+        Device("invnb", "n", 0.42, 0.15, "setb", "outb", n, mirror=True),
     ])
 
     # RESET AND CROSS-COUPLED PFETS
     block.add_row([
-        Device("invpa", "p", 2.52, 0.15, "seta", "outa", p),
+        Device("invpa", "p", 0.84, 0.15, "seta", "outa", p),
         Device("resetda", "p", 0.84, 0.15, "dropa", "clk", p),
         Device("resetoa", "p", 0.84, 0.15, "outa", "clk", p),
         Device("crosspa", "p", 1, 0.15, "outa", "outb", p),
         Device("crosspb", "p", 1, 0.15, "outb", "outa", p, mirror=True),
         Device("resetob", "p", 0.84, 0.15, "outb", "clk", p, mirror=True),
         Device("resetdb", "p", 0.84, 0.15, "dropb", "clk", p, mirror=True),
-        Device("invpb", "p", 2.52, 0.15, "setb", "outb", p, mirror=True),
+        Device("invpb", "p", 0.84, 0.15, "setb", "outb", p, mirror=True),
     ])
 
     # SR LATCH AND EQUALISER LOGIC
-    # The eqp stack breaks the mirror, on nets that hold still until a
-    # decision is made. The preamp equaliser sits here, beside its driver.
+    # eqin, eqip and the eqp stack break the mirror, on nets that hold still
+    # until a decision is made. The preamp equaliser sits here, beside its
+    # driver, with a dummy across the axis from eqin.
     block.add_row([
-        Device("qp1", "p", 3.36, 0.15, "qstack", "setb", p),
-        Device("qp2", "p", 3.36, 0.15, "q", "qb", "qstack"),
-        Device("eqp1", "p", 5.04, 0.15, "eqstack", "seta", p),
-        Device("eqip", "p", 3, 0.15, "eq", "eqb", p),
-        Device("eqip", "p", 3, 0.15, "eq", "eqb", p, mirror=True),
-        Device("eqp2", "p", 5.04, 0.15, "eqb", "setb", "eqstack", mirror=True),
-        Device("qbp2", "p", 3.36, 0.15, "qb", "q", "qbstack", mirror=True),
-        Device("qbp1", "p", 3.36, 0.15, "qbstack", "seta", p, mirror=True),
+        Device("qp1", "p", 1.68, 0.15, "qstack", "setb", p),
+        Device("qp2", "p", 1.68, 0.15, "q", "qb", "qstack"),
+        Device("eqp1", "p", 0.84, 0.15, "eqstack", "seta", p),
+        Device("eqip", "p", 0.84, 0.15, "eq", "eqb", p),
+        Device("eqp2", "p", 0.84, 0.15, "eqb", "setb", "eqstack", mirror=True),
+        Device("qbp2", "p", 1.68, 0.15, "qb", "q", "qbstack", mirror=True),
+        Device("qbp1", "p", 1.68, 0.15, "qbstack", "seta", p, mirror=True),
     ])
     block.add_row([
-        Device("qn1", "n", 1.68, 0.15, "q", "setb", n),
-        Device("qn2", "n", 1.68, 0.15, "q", "qb", n),
-        Device("eqna", "n", 2.52, 0.15, "eqb", "seta", n),
-        Device("eqin", "n", 1.5, 0.15, "eq", "eqb", n),
+        Device("qn1", "n", 0.84, 0.15, "q", "setb", n),
+        Device("qn2", "n", 0.84, 0.15, "q", "qb", n),
+        Device("eqna", "n", 0.42, 0.15, "eqb", "seta", n),
+        Device("eqin", "n", 0.42, 0.15, "eq", "eqb", n),
         Device("eqsw", "n", 1, 0.15, "inn", "eq", "inp"),
-        Device("eqin", "n", 1.5, 0.15, "eq", "eqb", n, mirror=True),
-        Device("eqnb", "n", 2.52, 0.15, "eqb", "setb", n, mirror=True),
-        Device("qbn2", "n", 1.68, 0.15, "qb", "q", n, mirror=True),
-        Device("qbn1", "n", 1.68, 0.15, "qb", "seta", n, mirror=True),
+        dummy("n", 0.42, 0.15, n),
+        Device("eqnb", "n", 0.42, 0.15, "eqb", "setb", n, mirror=True),
+        Device("qbn2", "n", 0.84, 0.15, "qb", "q", n, mirror=True),
+        Device("qbn1", "n", 0.84, 0.15, "qb", "seta", n, mirror=True),
     ])
     block.build()
     block.wire(["outa", "outb", "dropa", "dropb", "foot", "clk", "inp", "inn", "seta", "setb", "q", "qb",
