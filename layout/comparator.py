@@ -17,7 +17,7 @@ LABEL = (69, 5)
 DEVICE_GAP = 600                            # between device cells in a row
 TRACK_PITCH = 800                           # metal3 tracks in a channel
 TRACK_WIDTH = 400
-TRUNK_PITCH = 900                           # metal2 trunks right of the rows
+TRUNK_PITCH = 900                           # metal2 trunks beside the rows
 TRUNK_WIDTH = 400
 STUB_WIDTH = 280
 CROSSOVER = 1000                            # half length of a crossover at the axis
@@ -306,7 +306,6 @@ class Block:
             y = y_channel + self.slot_rows(pieces, True)[1] * TRACK_PITCH + ROW_GAP
             half = max(-left_edge, right_edge) + (1750 if caps else 0)
             self.rows_drawn.append((row_y, y - ROW_GAP, half, slots))
-        self.height = y
 
     # TRUNKS
     # A net has a trunk on each side where it or its mirror has a piece, as
