@@ -57,7 +57,7 @@ The schematic comparator figures are from `signoff sim signoff/newsar.toml compa
 
 The preamp bench at ss on the schematic, run with the enlarged latch of the dropped attempt as its load (`signoff sim signoff/newsar.toml preamp --corner ss --schematic -j 2 --out build/runs/preamp_ss_sch`), gave a smallest gain of 6.76 (85 C) and 8.07 (-40 C), a load margin of 0.053 to 0.093 over the four -40 C samples, and a trim range of 31.9 mV at -40 C.
 
-CONVERTER_LINE
+The converter at ss (`signoff sim signoff/newsar.toml converter --corner ss --samples 0 -j 2`) with the drawn preamp, latch and array gave a DC error of 32.2 LSB with cal_fault set (build/runs/conv_ss), against 0.93 LSB and no fault with every block schematic (the same with `--schematic`, build/runs/conv_ss_sch). The converter cannot work until the comparator row is met.
 
 
 ## Open
