@@ -42,7 +42,7 @@ All runs are at ss (1.62 V), 2026-12-25, on the cells as committed unless a line
 | LVS | 104 devices, 15 ports match | 30 devices, 7 ports match |
 | Area (CELL.area_um2) | 17698 um² (68.0 by 260.2 um) | 1829.1 um² (31.5 by 58.0 um) |
 | Wiring (CELL.wiring_fF) | 1279.6 fF, of which nbias about 280 fF | 188.55 fF |
-| Output nodes, extracted wiring | outp 73 fF, outn 74 fF | outa 10.6 fF, outb 10.4 fF, dropa and dropb 9.6 fF |
+| Output nodes, extracted wiring | outp 70.6 fF, outn 72.5 fF | outa 10.6 fF, outb 10.4 fF, dropa and dropb 9.6 fF |
 
 The area and wiring figures and the first two rows are from `signoff run signoff/comparator.toml -j 2` (build/signoff/comparator), which also caught the planted fault (a cross-coupled gate of the latch on its own drain) by LVS. The node figures are from `signoff extract signoff/comparator.toml preamp latch`.
 
@@ -53,7 +53,7 @@ The area and wiring figures and the first two rows are from `signoff run signoff
 | comparator_noise (at most 0.6 mV) | 0.205 mV (0.135 mV quiet) | 0.152 mV (0.127 mV quiet) |
 | preamp (gain, load margin, trim range) | see below | not run, see Open |
 
-The schematic comparator figures are from `signoff sim signoff/newsar.toml comparator --corner ss --schematic -j 2 --out build/runs/comparator_ss_sch`, made before any change here, and the extracted ones from the sign-off run above. The noise figures are from `signoff sim signoff/newsar.toml comparator_noise --corner ss -j 2` with `--out build/runs/noise_ss_b` and, with `--schematic`, `--out build/runs/noise_ss_sch_b`; they are estimates from .noise. Hand runs of the bench's deck with one cell extracted at a time gave, at -40 C, 2.99 ns for the extracted preamp with the schematic latch, and no correct decision for the extracted latch with the schematic preamp, so the latch is what misses.
+The schematic comparator figures are from `signoff sim signoff/newsar.toml comparator --corner ss --schematic -j 2 --out build/runs/comparator_ss_sch`, made before any change here, and the extracted ones from the sign-off run above. The noise figures are from `signoff sim signoff/newsar.toml comparator_noise --corner ss -j 2` with `--out build/runs/noise_ss_b` and, with `--schematic`, `--out build/runs/noise_ss_sch_b`; they are estimates from .noise. Hand runs of the bench's deck at ss with one cell extracted at a time (ngspice on a copy of the bench's run deck, 2026-12-25) gave, at -40 C, 2.99 ns for the extracted preamp with the schematic latch, and no correct decision for the extracted latch with the schematic preamp, so the latch is what misses.
 
 The preamp bench at ss on the schematic, run with the enlarged latch of the dropped attempt as its load (`signoff sim signoff/newsar.toml preamp --corner ss --schematic -j 2 --out build/runs/preamp_ss_sch`), gave a smallest gain of 6.76 (85 C) and 8.07 (-40 C), a load margin of 0.053 to 0.093 over the four -40 C samples, and a trim range of 31.9 mV at -40 C.
 
