@@ -14,4 +14,4 @@ The 64 trim units were drawn lying down (14 um gates along the row) in an 8 by 8
 - Each leg fills rows of its own: two rows of leg5, one of leg4, and one row shared by leg3, leg2, leg1 and leg0 with one dummy. Leg5 lies farthest from the steering row.
 - The balance unit left the array for a row of its own beside it, so that outn and its wiring stay out of the wide rows.
 
-Magic now gives leg5 54 fF against 130 fF for legs 0 to 4 together. The same hand-run deck with these figures added to the schematic preamp gave 3.55 ns and no wrong decision, and with the extracted preamp and the schematic latch 2.99 ns (2026-12-25).
+Magic now gives leg5 52.8 fF against 128.2 fF for legs 0 to 4 together. The same hand-run deck with leg capacitances of this size (54 and 130 fF) added to the schematic preamp gave 3.55 ns and no wrong decision, and with the extracted preamp and the schematic latch 2.99 ns (2026-12-25).
