@@ -7,6 +7,7 @@ include mk/logic.mk
 include mk/flow.mk
 include mk/array.mk
 include mk/switch.mk
+include mk/comparator.mk
 include mk/datasheet.mk
 include mk/study.mk
 
