@@ -12,7 +12,8 @@ vcm cm 0 {cm}
 vdiff drivep cm 0 ac 1
 rdrivep drivep inp 50
 rdriven cm inn 50
-iload outn outp dc 0 ac 0                  ; differential test current into the outputs
+iloadp 0 outp dc 0 ac 0                    ; test currents into each output
+iloadn 0 outn dc 0 ac 0
 xtopp inp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   ; top plate, about 2 pF
 xtopn inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -74,41 +75,49 @@ while k < 11
 end
 
 * NET LOAD CONDUCTANCE
-* The net differential conductance of one output, g_net, is found by driving 1 uA into outp and out of
-* outn with the input held, g_net = 2 uA / (v(outp) - v(outn)). The transconductance of the bleed half gated
-* by the other output is the only negative term on the node, so g_net + gm_cross is the sum of the positive
-* conductances there. The margin is g_net / (g_net + gm_cross), taken with the larger of the two cross
-* halves, at both ends of the common-mode range. At zero the stage latches.
+* A test current into each output in turn gives the nodal admittance of the two outputs, read on any
+* netlist without device names. On outp, Y11 is the sum of the positive conductances and Y12 the
+* transconductance of the bleed half gated by outn, the only negative term for a differential signal, so
+* the net is Y11 - Y12 and the margin (Y11 - Y12) / Y11 = 1 + vp / vn with the current into outn. The
+* same holds on outn, and the smaller margin of the two is taken at both ends of the common-mode range.
+* At zero the stage latches.
 let margin_min = 1e9
 let gnet_us = vector(2)
 let margin = vector(2)
 alter vdiff ac = 0
-alter iload ac = 1e-6
 let j = 0
 foreach level 0.4 0.9
   alter vcm dc = $level
-  op
-  let cross_p = @m.xpre.xbleedpn.msky130_fd_pr__nfet_01v8[gm]
-  let cross_n = @m.xpre.xbleednp.msky130_fd_pr__nfet_01v8[gm]
-  set cross = "$&cross_p"
-  if cross_n > cross_p
-    set cross = "$&cross_n"
-  end
-  destroy op1
-  setplot const
+  alter iloadp ac = 1e-6
   ac lin 1 1e3 1e3
-  let gnet = 2e-6 / mag(v(outp) - v(outn))
-  set gnet = "$&gnet"
+  let reading = real(v(outp))
+  set vpa = "$&reading"
+  let reading = real(v(outn))
+  set vna = "$&reading"
   destroy ac1
   setplot const
-  let gnet_us[j] = $gnet * 1e6
-  let margin[j] = $gnet / ($gnet + $cross)
+  alter iloadp ac = 0
+  alter iloadn ac = 1e-6
+  ac lin 1 1e3 1e3
+  let reading = real(v(outp))
+  set vpb = "$&reading"
+  let reading = real(v(outn))
+  set vnb = "$&reading"
+  destroy ac1
+  setplot const
+  alter iloadn ac = 0
+  let margin_p = ($vnb + $vpb) / $vnb
+  let margin_n = ($vpa + $vna) / $vpa
+  let gnet_us[j] = ($vnb + $vpb) / ($vpa * $vnb - $vpb * $vna)      ; uS, with the 1 uA test current
+  let margin[j] = margin_p
+  if margin_n < margin_p
+    let margin[j] = margin_n
+  end
   if margin[j] < margin_min
     let margin_min = margin[j]
   end
   let j = j + 1
 end
-alter iload ac = 0
 alter vdiff ac = 1
 let gnet_us_cm04 = gnet_us[0]
 let gnet_us_cm09 = gnet_us[1]
@@ -171,7 +180,7 @@ echo "net_g_us_cm09 = $&gnet_us_cm09"
 echo "load_margin_cm04 = $&margin_cm04"
 echo "load_margin_cm09 = $&margin_cm09"
 echo "load_margin_min = $&margin_min"
-echo "note: load_margin is g_net / (g_net + gm of the stronger cross-gated bleed half), the net over the sum of the positive conductances on an output"
+echo "note: load_margin is (Y11 - Y12) / Y11 of the outputs' nodal admittance, the net over the sum of the positive conductances on an output, the smaller of the two outputs"
 echo "tail_ratio = $&tail_ratio"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_range_mv = $&trim_range_mv"
