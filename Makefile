@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/newsar.toml
 ARRAY_CONFIG := signoff/dac_array.toml
 CORNER ?= tt
-DRAWN := array-gds switch-gds
+DRAWN := array-gds switch-gds comparator-gds
 
 include mk/logic.mk
 include mk/flow.mk
@@ -11,7 +11,8 @@ include mk/comparator.mk
 include mk/datasheet.mk
 include mk/study.mk
 
-.PHONY: all typ corners model crossings test pytest signoff pending clean datasheet datasheet-check
+.PHONY: all typ corners model crossings test pytest signoff signoff-newsar signoff-switch signoff-comparator \
+  pending clean datasheet datasheet-check
 
 all: cosim
 
@@ -39,10 +40,21 @@ crossings: $(DRAWN)
 pytest:
 	python3 -m pytest -q tests
 
+# The switch and comparator configurations run beside the converter's, one
+# core each, so that the whole run stays within CI's 30 minutes. -O keeps
+# each run's report in one piece.
 signoff: cosim $(DRAWN)
 	signoff run $(ARRAY_CONFIG)
-	signoff run $(SWITCH_CONFIG)
+	$(MAKE) --no-print-directory -j 3 -O signoff-newsar signoff-switch signoff-comparator
+
+signoff-newsar:
 	signoff run $(SIGNOFF_CONFIG)
+
+signoff-switch:
+	signoff run $(SWITCH_CONFIG) -j 1
+
+signoff-comparator:
+	signoff run $(COMPARATOR_CONFIG) -j 1
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -5,7 +5,8 @@ DATASHEET_RUN := build/signoff
 # under python3, where matplotlib is installed, and not under PYTHON_EXE, which
 # the array scripts may point at a klayout Python without it.
 datasheet:
-	@if [ ! -f $(DATASHEET_RUN)/newsar/report.json ] || [ ! -f $(DATASHEET_RUN)/dac_array/report.json ]; then \
+	@if ! ls $(DATASHEET_RUN)/newsar/report.json $(DATASHEET_RUN)/dac_array/report.json \
+	  $(DATASHEET_RUN)/sample_switch/report.json $(DATASHEET_RUN)/comparator/report.json >/dev/null 2>&1; then \
 	  echo "datasheet: no sign-off run in $(DATASHEET_RUN), running make signoff"; \
 	  $(MAKE) signoff || exit 1; \
 	fi

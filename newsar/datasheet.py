@@ -50,8 +50,11 @@ SOURCES = {
 }
 DRAWN_FIGURES = ("area_um2", "width_um", "height_um", "wiring_fF")
 ROW_SOURCES = {"model_agreement": "model and extracted blocks", "model_fine_agreement": "model and extracted blocks"}
-DRAWN_BLOCKS = [("dac_array", "Capacitor array, one side"), ("sample_switch", "Sampling switch, one side"),
-                ("preamp", "Preamplifier"), ("latch", "Latch")]
+# cell, label, and the configuration and row that report its area
+DRAWN_BLOCKS = [("dac_array", "Capacitor array, one side", "newsar", "array_area"),
+                ("sample_switch", "Sampling switch, one side", "sample_switch", "sample_switch_area"),
+                ("preamp", "Preamplifier", "comparator", "preamp_area"),
+                ("latch", "Latch", "comparator", "latch_area")]
 
 # PORTS OF newsar_core
 PORTS = {
@@ -680,8 +683,7 @@ def collect(run):
         raise DatasheetError("%s holds %d flow runs, expected one" % (spec / "flow", len(flow_logs)))
     data["power_controller_mw"] = log_figure(flow_logs[0], "controller_power_mw")
     data["controller_area_um2"] = log_figure(flow_logs[0], "controller_area_um2")
-    data["areas"] = {cell: worst(entries("%s_area" % ("array" if cell == "dac_array" else cell)), largest=True).value
-                     for cell, _ in DRAWN_BLOCKS}
+    data["areas"] = {cell: worst(entries(row, config), largest=True).value for cell, _, config, row in DRAWN_BLOCKS}
     data["gain_error"] = entries("gain_error")
     data["power_total_mw"] = data["power_analog_mw"] + data["power_reference_mw"] + data["power_controller_mw"]
     data["fom_j"] = walden_fom(1e-3 * data["power_total_mw"], data["sndr_worst"], data["rate"])
@@ -710,7 +712,7 @@ def collect(run):
 
     # open items
     data["pending"] = read_pending(ROOT / "signoff" / "pending")
-    data["layout_png"] = {cell: required(ROOT / "doc" / ("%s.png" % cell)) for cell, _ in DRAWN_BLOCKS}
+    data["layout_png"] = {cell: required(ROOT / "doc" / ("%s.png" % cell)) for cell, *_ in DRAWN_BLOCKS}
     return data
 
 
@@ -1001,7 +1003,7 @@ def render(data, out):
     add("")
     add(md_table(["Block", "Area (um²)", "Layout"], [
         [label, number(data["areas"][cell]), "![%s](%s)" % (cell, relative(data["layout_png"][cell], out))]
-        for cell, label in DRAWN_BLOCKS]))
+        for cell, label, *_ in DRAWN_BLOCKS]))
     add("")
     add("*Drawn by `make array-figure`, `make switch-figure` and `make comparator-figure` (layout/plot.py) "
         "from the GDS of the layout scripts.*")
