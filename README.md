@@ -73,7 +73,7 @@ Each row of `signoff/pending` is printed by CI, with its best figure, its record
 
 ## Setting up
 
-The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and d_cosim, the sky130A PDK under `$PDK_ROOT`, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command installed on that image. `.ci/run` installs what Debian provides where the image lacks it (make, g++, Icarus Verilog, Verilator, Yosys), then pytest, NumPy and matplotlib from PyPI, and stops with a message for the rest. Then it runs the test command:
+The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and d_cosim, the sky130A PDK under `$PDK_ROOT`, Magic (whose sky130 generators draw the transistors), a Python with the klayout module (`$PYTHON_EXE`, default `python3`), OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command installed on that image. `.ci/run` installs what Debian provides where the image lacks it (make, g++, Icarus Verilog, Verilator, Yosys), then pytest, NumPy and matplotlib from PyPI, and stops with a message for the rest. Then it runs the test command:
 
 ```
 make test
@@ -93,6 +93,9 @@ make test
 | `make model CORNER=ss MODEL_WITHOUT="ktc comparator_noise"` | the same with some of the model's effects at their ideal values (see the note on model effects) |
 | `make array` | draws the capacitor array (`layout/dac_array.py`) and runs `signoff run signoff/dac_array.toml`: DRC, LVS, extraction and the extracted-array benches |
 | `make array-figure` | redraws `doc/dac_array.png` from the GDS |
+| `make switch` | draws the sampling switch (`layout/sample_switch.py`) and runs `signoff run signoff/sample_switch.toml`: DRC, LVS, extraction and the switch bench on the extracted switch |
+| `make comparator` | draws the preamp and the latch (`layout/comparator.py`) and runs `signoff run signoff/comparator.toml`: DRC, LVS, extraction and the comparator bench on the extracted cells |
+| `make switch-figure`, `make comparator-figure` | redraw `doc/sample_switch.png`, `doc/preamp.png` and `doc/latch.png` from their GDS |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff`, running `make signoff` first when there is none |
 | `make crossings` | each block bench once at the five corner crossings of `benches/crossings.toml`, outside CI |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its area and power at the typical corner |
@@ -106,7 +109,7 @@ make test
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file, and `newsar_core.spice`, which joins them with the estimated wire loads outside the array |
-| `layout/` | the klayout.db script that draws the capacitor array, and its figure script |
+| `layout/` | one klayout.db script for each drawn block (capacitor array, sampling switch, preamp and latch), the batch call of the kit's Magic device generators that they share, and the figure script |
 | `benches/` | ngspice decks, one for each bench |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `tb/` | logic bench and reset test |
