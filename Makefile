@@ -8,6 +8,7 @@ include mk/flow.mk
 include mk/array.mk
 include mk/switch.mk
 include mk/comparator.mk
+include mk/bias.mk
 include mk/datasheet.mk
 include mk/study.mk
 
