@@ -1,6 +1,6 @@
 # Drawn bias
 
-The beta multiplier and its start-up circuit are drawn by one klayout.db script, `layout/bias.py`, which writes `build/gds/bias.gds` with top cell bias. The transistors and the res_high_po resistor come from the kit's own Magic generators through `layout/devices.py`, and the script places them and draws every well, wire and via itself. `make bias-gds` draws the cell and `make bias-figure` writes the figure below. Both signoff/comparator.toml and signoff/newsar.toml give bias its layout key, so the comparator bench and every newsar run that holds bias use the extracted cell.
+The beta multiplier and its start-up circuit are drawn by one klayout.db script, `layout/bias.py`, which writes `build/gds/bias.gds` with top cell bias. The transistors and the res_high_po resistor come from the kit's own Magic generators through `layout/devices.py`, and the script places them and draws every well, wire and via itself. `make bias-gds` draws the cell and `make bias-figure` writes the figure below. bias-gds joins the drawn blocks that every newsar target builds first, and the comparator target builds it too. Both signoff/comparator.toml and signoff/newsar.toml give bias its layout key, so the comparator bench and every newsar run that holds bias use the extracted cell.
 
 ![Drawn bias](../bias.png)
 
