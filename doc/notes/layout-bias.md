@@ -59,6 +59,8 @@ The preamp bench at ss, extracted bias (`signoff sim signoff/newsar.toml preamp 
 
 Every nominal figure agrees to the five digits printed. The mismatch samples differ between the two runs. The extracted cell holds the two dummies as well, which likely shifts the draws of every device after it, and we have not traced this further. preamp_load_margin is missed in both runs and stands open for the preamp, not for the bias.
 
+The comparator bench in newsar at ss, with the schematic preamp and latch, gives a resolve time of 3.0934 ns at -40 C and 1.8641 ns at 85 C with the extracted bias (`signoff sim signoff/newsar.toml comparator --corner ss --samples 0 -j 2 --out build/runs/comparator_ss`) and the same with the schematic bias (`--schematic --out build/runs/comparator_ss_sch`), 2026-12-25. In the comparator configuration, where the preamp and latch are drawn as well, the same bench measured nothing at either temperature (`signoff sim signoff/comparator.toml comparator --corner ss --samples 0 -j 2 --out build/runs/comparator_drawn_ss`), because the drawn latch does not resolve.
+
 ## Off-grid resistor drops
 
 ### Failure
