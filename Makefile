@@ -1,13 +1,14 @@
 SIGNOFF_CONFIG := signoff/newsar.toml
 ARRAY_CONFIG := signoff/dac_array.toml
 CORNER ?= tt
-DRAWN := array-gds switch-gds comparator-gds
+DRAWN := array-gds switch-gds comparator-gds bias-gds
 
 include mk/logic.mk
 include mk/flow.mk
 include mk/array.mk
 include mk/switch.mk
 include mk/comparator.mk
+include mk/bias.mk
 include mk/datasheet.mk
 include mk/study.mk
 

@@ -9,7 +9,7 @@ COMPARATOR_CONFIG := signoff/comparator.toml
 comparator-gds:
 	$(PYTHON_EXE) layout/comparator.py
 
-comparator: comparator-gds
+comparator: comparator-gds bias-gds
 	signoff run $(COMPARATOR_CONFIG)
 
 comparator-figure: comparator-gds
