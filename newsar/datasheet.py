@@ -43,7 +43,7 @@ SOURCES = {
     "comparator_noise": "extracted comparator, .noise estimate",
     "preamp": "extracted preamp",
     "sample_switch": "extracted switch",
-    "startup": "extracted preamp",
+    "startup": "extracted preamp and bias",
     "logic": "RTL",
     "logic_reset": "RTL",
     "flow": "routed logic",
@@ -54,7 +54,8 @@ ROW_SOURCES = {"model_agreement": "model and extracted blocks", "model_fine_agre
 DRAWN_BLOCKS = [("dac_array", "Capacitor array, one side", "newsar", "array_area"),
                 ("sample_switch", "Sampling switch, one side", "sample_switch", "sample_switch_area"),
                 ("preamp", "Preamplifier", "comparator", "preamp_area"),
-                ("latch", "Latch", "comparator", "latch_area")]
+                ("latch", "Latch", "comparator", "latch_area"),
+                ("bias", "Bias", "comparator", "bias_area")]
 
 # PORTS OF newsar_core
 PORTS = {
@@ -913,9 +914,9 @@ def render(data, out):
     add("")
     add("The Source column tells where each figure comes from:")
     add("")
-    add("Drawn blocks (the capacitor arrays, the sampling switches, the preamp and the latch) are extracted "
-        "with their capacitance, and every run that holds one simulates its extracted netlist. The other "
-        "analog blocks (clock_gen, bias, vcm_gen, dac_driver, cal_switch, sub_reset, ref_decap) are not drawn "
+    add("Drawn blocks (the capacitor arrays, the sampling switches, the preamp, the latch and the bias) are "
+        "extracted with their capacitance, and every run that holds one simulates its extracted netlist. The "
+        "other analog blocks (clock_gen, vcm_gen, dac_driver, cal_switch, sub_reset, ref_decap) are not drawn "
         "yet and run as schematics, with estimated wire loads between blocks. signoff labels a row \"on the "
         "schematic\" whenever one block of its run is a schematic.")
     add("")
@@ -926,7 +927,7 @@ def render(data, out):
     add("- extracted array: the bridge and capacitor benches on the extracted array alone. The bridge bench "
         "adds the sub-node reset and its wire as an estimated %s fF." % number(data["bridge_nominal"][0]))
     add("- extracted switch, preamp or comparator: the block benches on the extracted cells, with the "
-        "schematic bias and, for the switch, the schematic clock_gen, calibration gate and drivers. Noise "
+        "schematic clock_gen, calibration gate and drivers in the switch's bench. Noise "
         "figures are estimates from .noise, because ngspice has no periodic noise analysis.")
     add("- drawn cell: the bounding box of the drawn cell, from the LVS step.")
     add("- RTL and routed logic: the Verilator logic bench, the Icarus reset test and the controller's "
