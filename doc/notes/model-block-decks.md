@@ -9,8 +9,9 @@ The block simulations that give the behavioural model its parameters are plain n
 | tracking | model_tracking.sp | tracking.dat, the DC holds and the tracked tone |
 | offset | model_offset.sp | offset and trim step in the log |
 | noise | comparator_noise.sp | noise in the log |
+| precharge | model_precharge.sp | precharge.dat, the top plates while the calibration frames are restored and precharged |
 
-The front end that the first three share (both arrays, the input and calibration switches with clock_gen making their gates from sample, the sub-node resets, the preamp with its bias and the latch in reset) is one subcircuit in model_front_end.spice, together with the reset-and-float phases and the bottom-plate step.
+The front end that the first three share (both arrays, the input and calibration switches with clock_gen making their gates from sample, the sub-node resets, the preamp with its bias and the latch in reset) is one subcircuit in model_front_end.spice, together with the reset-and-float phases and the bottom-plate step. The precharge deck uses the same front end with sample_cal driven and the sub-node reset taken from clock_gen, and runs after the others, because it replays the frames of the model's own calibration from a table that the model writes beside it (see the note on the precharge residue).
 
 Each deck includes the corner by fixed names, header.spice and netlist.spice, and takes vdd, vddd and vref from the header's parameters. The model fills its run folder before it starts the decks: it links header.spice and netlist.spice to the files that signoff hands the bench (the model bench's own header.spice is used as it is), and copies the decks, the front end and the wire loads beside them. The noise block runs the comparator_noise bench with the two includes after its title line, as signoff runs it. Any block can then be run again by hand in that folder, for example `ngspice -b model_tracking.sp`.
 

@@ -1,6 +1,6 @@
 # Effects in the behavioural model
 
-The model's front end is built from seven effects. Each is one function in newsar/model.py that takes the block results of one corner and mismatch sample and returns the front-end fields that it sets. With every effect on, those fields are the block results unchanged, so the figures are exactly those of the model before the effects were separated. With an effect off, its fields take their ideal values and the others stay as extracted.
+The model's front end is built from eight effects. Each is one function in newsar/model.py that takes the block results of one corner and mismatch sample and returns the front-end fields that it sets. With every effect on, those fields are the block results unchanged, so the figures are exactly those of the model before the effects were separated. With an effect off, its fields take their ideal values and the others stay as extracted.
 
 | Effect | Function | Taken from | Value when off |
 |---|---|---|---|
@@ -11,6 +11,7 @@ The model's front end is built from seven effects. Each is one function in newsa
 | sampling_distortion | `sampling_distortion` | tracking time constants and the held-error fit of the tracking transient | ideal tracking and no held error |
 | comparator_noise | `comparator_noise` | .noise of the preamplifier, conversion and quiet settings (an estimate) | no comparator noise |
 | comparator_offset | `comparator_offset` | preamplifier offset at trim 32 | no offset, the trim step kept |
+| precharge_residue | `precharge_residue` | top-plate difference at the start of each calibration frame, from the precharge deck run on the model's own frames (see the note on the precharge residue) | every frame starts from zero, and the deck is not run |
 
 Whatever the mismatch runs give beyond the ideal ratios counts as a capacitor error. That includes the side-to-side difference, the common-mode dependence of the steps, and the half-unit plates of the sub-DAC, which are drawn at 2.234 um and come to 0.519 Cu with the PDK's edge growth while the controller takes them as 0.5.
 
