@@ -49,6 +49,15 @@ At ss the model now stores C1 238.531, C2 129.688, C3 67.4375 LSB and a sub unit
 
 The 130 MHz runs of the same bench, which no agreement row judges, gave 0.107 LSB at ss (0.861 with the effect off, computed the same way), 0.099 at tt and 0.796 at ff (0.795 with the effect off). At ff and 130 MHz the transistors store a sub unit of 0.70312 LSB against 0.69141 at 104 MHz, and their codes differ from the model's by up to 2 LSB. The residue at ff is far too small to explain this, so it is left open.
 
+We ran the converter bench again on commit 71d0f82, which has the drawn sample switch in every converter and model run (`signoff sim signoff/newsar.toml converter --corner CORNER --samples 0 -j 2`, 2026-12-25, after `make cosim array-gds switch-gds`):
+
+| Corner | model_diff_lsb | model_diff_fine_lsb | Fine difference with the effect off |
+|---|---|---|---|
+| ss | 1 | 0.170 | 0.688 |
+| ff | 0 | 0.185 | 0.186 |
+
+The last column is computed again from the block results of the same run folders. The 130 MHz run at ss stopped before the model was compared, because no conversion of the -0.95 V input had settled. That check is on the transistor codes alone. At ff and 130 MHz the fine difference was 0.363 LSB.
+
 The model bench at tt on commit 71d0f82 (`signoff sim signoff/newsar.toml model --corner tt --samples 0 -j 2`, 2026-12-25, after `make cosim array-gds switch-gds`) gave a DNL of 0.7023 LSB, 0.6604 before calibration, no missing code, an INL of 1.1584 LSB and an SNDR of 57.981 dB. The same run with MODEL_WITHOUT=precharge_residue gave exactly the same figures and weights, because the residues at tt are below 0.0013 mV. The change against the DNL of 0.6709 LSB and SNDR of 58.106 dB of commit d181ed2 therefore comes from the other changes of that commit, not from this effect. The deck took 27 s of that run.
 
 model_agreement stays at 1 LSB at every corner. The rounded codes still differ by one code where the comparator offset decoded by the transistors (-0.25 LSB at ss, +0.77 at tt, +1.12 at ff) differs from the model's, as the note on top-plate charge explains.
