@@ -54,9 +54,10 @@ We ran the converter bench again on commit 71d0f82, which has the drawn sample s
 | Corner | model_diff_lsb | model_diff_fine_lsb | Fine difference with the effect off |
 |---|---|---|---|
 | ss | 1 | 0.170 | 0.688 |
+| tt | 1 | 0.162 | 0.162 |
 | ff | 0 | 0.185 | 0.186 |
 
-The last column is computed again from the block results of the same run folders. The 130 MHz run at ss stopped before the model was compared, because no conversion of the -0.95 V input had settled. That check is on the transistor codes alone. At ff and 130 MHz the fine difference was 0.363 LSB.
+The last column is computed again from the block results of the same run folders. The 130 MHz run at ss stopped before the model was compared, because no conversion of the -0.95 V input had settled. That check is on the transistor codes alone. At 130 MHz the fine difference was 0.167 LSB at tt and 0.363 at ff.
 
 The model bench at tt on commit 71d0f82 (`signoff sim signoff/newsar.toml model --corner tt --samples 0 -j 2`, 2026-12-25, after `make cosim array-gds switch-gds`) gave a DNL of 0.7023 LSB, 0.6604 before calibration, no missing code, an INL of 1.1584 LSB and an SNDR of 57.981 dB. The same run with MODEL_WITHOUT=precharge_residue gave exactly the same figures and weights, because the residues at tt are below 0.0013 mV. The change against the DNL of 0.6709 LSB and SNDR of 58.106 dB of commit d181ed2 therefore comes from the other changes of that commit, not from this effect. The deck took 27 s of that run.
 
