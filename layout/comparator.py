@@ -420,10 +420,17 @@ class Block:
         # CROSSOVERS
         # A crossing pair changes tracks at the axis: one net on metal4, its
         # partner on metal3, so that each half of the channel is the mirror of
-        # the other.
+        # the other. The nets take turns on metal4 from one crossing channel
+        # to the next, because the metal4 jog alone gave outa 0.26 fF more to
+        # vss than outb, about 1 mV of latch offset.
+        turn = {}
         for index, (pieces, _, _) in enumerate(self.channels):
             for net in sorted(n for n in self.crossing if n < self.mirror(n)):
-                for name, layer in ((net, MET4), (self.mirror(net), MET3)):
+                pair = (net, self.mirror(net))
+                if all((name, side) in pieces for name in pair for side in ("left", "right")):
+                    turn[net] = turn.get(net, -1) + 1
+                upper, lower = pair if turn.get(net, 0) % 2 == 0 else pair[::-1]
+                for name, layer in ((upper, MET4), (lower, MET3)):
                     ends = [(index, (name, side)) for side in ("left", "right")]
                     if not all(key[1] in pieces for key in ends):
                         continue
@@ -487,62 +494,65 @@ def latch():
     block = Block("latch", ports, {"n": "vss", "p": "vdda"}, partner, crossing={"outa": "left"})
     n, p = "vss", "vdda"
 
-    # STRONGARM
+    # EQUALISER SWITCH AND PAIR
     # Every row is mirrored about x = 0 with the a and b nets exchanged, and so
-    # is the wiring. The clock couples into both sides alike, which the
-    # 1 mV decision needs far more than the wiring needs to be short.
+    # is the wiring. inp and inn stay in the two bottom rows, away from the
+    # outputs, whose swing at the reset edge reached the preamp outputs through
+    # about 1 fF of wiring when the pair shared a row with the pfets.
+    block.add_row([Device("eqsw", "n", 4, 0.15, "inn", "eq", "inp")])
     block.add_row([
-        Device("inp", "nl", 4, 0.15, "dropa", "inp", "foot"),
-        Device("tail", "n", 2, 0.15, "foot", "clk", n),
-        Device("tail", "n", 2, 0.15, "foot", "clk", n, mirror=True),
-        Device("inn", "nl", 4, 0.15, "dropb", "inn", "foot", mirror=True),
-    ])
-    block.add_row([
-        Device("invna", "n", 0.42, 0.15, "seta", "outa", n),
-        Device("crossna", "n", 1, 0.15, "outa", "outb", "dropa"),
-        Device("crossnb", "n", 1, 0.15, "outb", "outa", "dropb", mirror=True),
-        Device("invnb", "n", 0.42, 0.15, "setb", "outb", n, mirror=True),
+        Device("inp", "pl", 3, 0.35, "dropa", "inp", p),
+        Device("inn", "pl", 3, 0.35, "dropb", "inn", p, mirror=True),
     ])
 
-    # RESET AND CROSS-COUPLED PFETS
+    # CROSS-COUPLED PAIRS AND RESET
     block.add_row([
+        Device("clkp", "p", 1.5, 0.15, "clkb", "clk", p),
         Device("invpa", "p", 0.84, 0.15, "seta", "outa", p),
-        Device("resetda", "p", 0.84, 0.15, "dropa", "clk", p),
-        Device("resetoa", "p", 0.84, 0.15, "outa", "clk", p),
-        Device("crosspa", "p", 1, 0.15, "outa", "outb", p),
-        Device("crosspb", "p", 1, 0.15, "outb", "outa", p, mirror=True),
-        Device("resetob", "p", 0.84, 0.15, "outb", "clk", p, mirror=True),
-        Device("resetdb", "p", 0.84, 0.15, "dropb", "clk", p, mirror=True),
+        Device("crosspa", "p", 2, 0.15, "outa", "outb", "dropa"),
+        Device("crosspb", "p", 2, 0.15, "outb", "outa", "dropb", mirror=True),
         Device("invpb", "p", 0.84, 0.15, "setb", "outb", p, mirror=True),
+        Device("clkp", "p", 1.5, 0.15, "clkb", "clk", p, mirror=True),
+    ])
+    block.add_row([
+        Device("clkn", "n", 0.75, 0.15, "clkb", "clk", n),
+        Device("invna", "n", 0.42, 0.15, "seta", "outa", n),
+        Device("resetda", "n", 0.42, 0.15, "dropa", "clkb", n),
+        Device("resetoa", "n", 0.42, 0.15, "outa", "clkb", n),
+        Device("crossna", "nl", 1, 0.15, "outa", "outb", n),
+        Device("crossnb", "nl", 1, 0.15, "outb", "outa", n, mirror=True),
+        Device("resetob", "n", 0.42, 0.15, "outb", "clkb", n, mirror=True),
+        Device("resetdb", "n", 0.42, 0.15, "dropb", "clkb", n, mirror=True),
+        Device("invnb", "n", 0.42, 0.15, "setb", "outb", n, mirror=True),
+        Device("clkn", "n", 0.75, 0.15, "clkb", "clk", n, mirror=True),
     ])
 
     # SR LATCH AND EQUALISER LOGIC
-    # eqin, eqip and the eqp stack break the mirror, on nets that hold still
-    # until a decision is made. The preamp equaliser sits here, beside its
-    # driver, with a dummy across the axis from eqin.
+    # The eqn stack breaks the mirror, on nets that hold still until a
+    # decision is made.
     block.add_row([
-        Device("qp1", "p", 1.68, 0.15, "qstack", "setb", p),
-        Device("qp2", "p", 1.68, 0.15, "q", "qb", "qstack"),
-        Device("eqp1", "p", 0.84, 0.15, "eqstack", "seta", p),
-        Device("eqip", "p", 0.84, 0.15, "eq", "eqb", p),
-        Device("eqp2", "p", 0.84, 0.15, "eqb", "setb", "eqstack", mirror=True),
-        Device("qbp2", "p", 1.68, 0.15, "qb", "q", "qbstack", mirror=True),
-        Device("qbp1", "p", 1.68, 0.15, "qbstack", "seta", p, mirror=True),
+        Device("qn2", "n", 0.84, 0.15, "qstack", "qb", n),
+        Device("qn1", "n", 0.84, 0.15, "q", "setb", "qstack"),
+        Device("eqnc", "n", 0.42, 0.15, "eq", "clkb", n, mirror=True),
+        Device("eqna", "n", 0.84, 0.15, "eq", "seta", "eqstack"),
+        Device("eqnb", "n", 0.84, 0.15, "eqstack", "setb", n, mirror=True),
+        Device("eqnc", "n", 0.42, 0.15, "eq", "clkb", n),
+        Device("qbn1", "n", 0.84, 0.15, "qb", "seta", "qbstack", mirror=True),
+        Device("qbn2", "n", 0.84, 0.15, "qbstack", "q", n, mirror=True),
     ])
     block.add_row([
-        Device("qn1", "n", 0.84, 0.15, "q", "setb", n),
-        Device("qn2", "n", 0.84, 0.15, "q", "qb", n),
-        Device("eqna", "n", 0.42, 0.15, "eqb", "seta", n),
-        Device("eqin", "n", 0.42, 0.15, "eq", "eqb", n),
-        Device("eqsw", "n", 1, 0.15, "inn", "eq", "inp"),
-        dummy("n", 0.42, 0.15, n),
-        Device("eqnb", "n", 0.42, 0.15, "eqb", "setb", n, mirror=True),
-        Device("qbn2", "n", 0.84, 0.15, "qb", "q", n, mirror=True),
-        Device("qbn1", "n", 0.84, 0.15, "qb", "seta", n, mirror=True),
+        Device("qp2", "p", 0.84, 0.15, "q", "qb", p),
+        Device("qp1", "p", 0.84, 0.15, "q", "setb", p, mirror=True),
+        Device("eqpa", "p", 0.84, 0.15, "eqtop", "seta", p),
+        Device("eqpc", "p", 0.84, 0.15, "eq", "clkb", "eqtop"),
+        Device("eqpc", "p", 0.84, 0.15, "eq", "clkb", "eqtop", mirror=True),
+        Device("eqpb", "p", 0.84, 0.15, "eqtop", "setb", p, mirror=True),
+        Device("qbp1", "p", 0.84, 0.15, "qb", "seta", p),
+        Device("qbp2", "p", 0.84, 0.15, "qb", "q", p, mirror=True),
     ])
     block.build()
-    block.wire(["outa", "outb", "dropa", "dropb", "foot", "clk", "inp", "inn", "seta", "setb", "q", "qb",
-                "qstack", "qbstack", "eq", "eqb", "eqstack", "vss", "vdda"])
+    block.wire(["outa", "outb", "dropa", "dropb", "clkb", "clk", "inp", "inn", "seta", "setb", "q", "qb",
+                "qstack", "qbstack", "eq", "eqstack", "eqtop", "vss", "vdda"])
     block.write()
 
 
