@@ -508,22 +508,22 @@ def latch():
     # CROSS-COUPLED PAIRS AND RESET
     block.add_row([
         Device("clkp", "p", 1.5, 0.15, "clkb", "clk", p),
-        Device("invpa", "p", 0.84, 0.15, "seta", "outa", p),
+        Device("invpa", "p", 1.68, 0.15, "seta", "outa", p),
         Device("crosspa", "p", 2, 0.15, "outa", "outb", "dropa"),
         Device("crosspb", "p", 2, 0.15, "outb", "outa", "dropb", mirror=True),
-        Device("invpb", "p", 0.84, 0.15, "setb", "outb", p, mirror=True),
+        Device("invpb", "p", 1.68, 0.15, "setb", "outb", p, mirror=True),
         Device("clkp", "p", 1.5, 0.15, "clkb", "clk", p, mirror=True),
     ])
     block.add_row([
         Device("clkn", "n", 0.75, 0.15, "clkb", "clk", n),
-        Device("invna", "n", 0.42, 0.15, "seta", "outa", n),
+        Device("invna", "n", 0.84, 0.15, "seta", "outa", n),
         Device("resetda", "n", 0.42, 0.15, "dropa", "clkb", n),
         Device("resetoa", "n", 0.42, 0.15, "outa", "clkb", n),
         Device("crossna", "nl", 1, 0.15, "outa", "outb", n),
         Device("crossnb", "nl", 1, 0.15, "outb", "outa", n, mirror=True),
         Device("resetob", "n", 0.42, 0.15, "outb", "clkb", n, mirror=True),
         Device("resetdb", "n", 0.42, 0.15, "dropb", "clkb", n, mirror=True),
-        Device("invnb", "n", 0.42, 0.15, "setb", "outb", n, mirror=True),
+        Device("invnb", "n", 0.84, 0.15, "setb", "outb", n, mirror=True),
         Device("clkn", "n", 0.75, 0.15, "clkb", "clk", n, mirror=True),
     ])
 
@@ -531,24 +531,24 @@ def latch():
     # The eqn stack breaks the mirror, on nets that hold still until a
     # decision is made.
     block.add_row([
-        Device("qn2", "n", 0.84, 0.15, "qstack", "qb", n),
-        Device("qn1", "n", 0.84, 0.15, "q", "setb", "qstack"),
+        Device("qn2", "n", 1.68, 0.15, "qstack", "qb", n),
+        Device("qn1", "n", 1.68, 0.15, "q", "setb", "qstack"),
         Device("eqnc", "n", 0.42, 0.15, "eq", "clkb", n, mirror=True),
         Device("eqna", "n", 0.84, 0.15, "eq", "seta", "eqstack"),
         Device("eqnb", "n", 0.84, 0.15, "eqstack", "setb", n, mirror=True),
         Device("eqnc", "n", 0.42, 0.15, "eq", "clkb", n),
-        Device("qbn1", "n", 0.84, 0.15, "qb", "seta", "qbstack", mirror=True),
-        Device("qbn2", "n", 0.84, 0.15, "qbstack", "q", n, mirror=True),
+        Device("qbn1", "n", 1.68, 0.15, "qb", "seta", "qbstack", mirror=True),
+        Device("qbn2", "n", 1.68, 0.15, "qbstack", "q", n, mirror=True),
     ])
     block.add_row([
-        Device("qp2", "p", 0.84, 0.15, "q", "qb", p),
-        Device("qp1", "p", 0.84, 0.15, "q", "setb", p, mirror=True),
+        Device("qp2", "p", 1.68, 0.15, "q", "qb", p),
+        Device("qp1", "p", 1.68, 0.15, "q", "setb", p, mirror=True),
         Device("eqpa", "p", 0.84, 0.15, "eqtop", "seta", p),
         Device("eqpc", "p", 0.84, 0.15, "eq", "clkb", "eqtop"),
         Device("eqpc", "p", 0.84, 0.15, "eq", "clkb", "eqtop", mirror=True),
         Device("eqpb", "p", 0.84, 0.15, "eqtop", "setb", p, mirror=True),
-        Device("qbp1", "p", 0.84, 0.15, "qb", "seta", p),
-        Device("qbp2", "p", 0.84, 0.15, "qb", "q", p, mirror=True),
+        Device("qbp1", "p", 1.68, 0.15, "qb", "seta", p),
+        Device("qbp2", "p", 1.68, 0.15, "qb", "q", p, mirror=True),
     ])
     block.build()
     block.wire(["outa", "outb", "dropa", "dropb", "clkb", "clk", "inp", "inn", "seta", "setb", "q", "qb",
