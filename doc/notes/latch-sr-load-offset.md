@@ -6,4 +6,4 @@ The first SR latch was a NAND pair driven straight from the StrongARM outputs. T
 
 ## Fix
 
-Two equal inverters buffer the StrongARM outputs, and a NOR pair holds the decision. Both inverters see the same state in reset, so the load is symmetric in every cycle.
+Two equal inverters buffer the StrongARM outputs, and a latch of two gates holds the decision (a NOR pair at first, a NAND pair since the latch took a pfet pair, see the note "Latch input pair at the preamp's low output common mode"). Both inverters see the same state in reset, so the load is symmetric in every cycle.

@@ -16,4 +16,4 @@ Two causes were found, one after the other.
 - The latch is drawn mirrored about its centre line with outa and outb (and every a and b net) exchanged, wiring included, and outa and outb cross the axis by exchanging tracks. The extracted coupling of the clock into outa and outb now differs by 0.03 fF, and the outputs went from 18 to 25 fF to about 10.5 fF. This is kept.
 - Enlarging the latch was tried and dropped. With the pair six 4 um units a side, the tail four 6 um units, and the inverters, SR latch and equaliser logic two to six times their size, the extracted latch with the schematic preamp resolved in 3.1 to 4.2 ns at ss and -40 C with one wrong decision (hand-run deck), and both extracted cells gave 3.70 ns in the conversion setting at -40 C (build/runs/comparator_ss_a). The schematic of that latch, however, decided every conversion decision wrongly at ss and 85 C (build/runs/comparator_ss_sch2): at the clock edge the large pair kicked the preamp outputs by about 7 mV against the input's 5 mV. A pair three times the first size with the equaliser logic doubled also failed on the extracted cells (build/runs/cmp_ext4).
 
-The row stays unmet on the extracted cells (see the note "Drawn comparator").
+The row was then met by a new latch with a pfet pair, drawn with short output and drop nodes: 3.27 ns at -40 C and 1.71 ns at 85 C at ss on the extracted preamp and latch (build/runs/cmp_p6, 2026-12-25). The design, the drawing and every attempt are in the note "Latch input pair at the preamp's low output common mode".
