@@ -5,7 +5,7 @@ xclkp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * STRONGARM
-* The pair is a pfet_01v8_lvt, because the preamp's outputs sit at 0.6 to 0.66 V, where an nfet pair is
+* The pair is a pfet_01v8_lvt, because the preamp's outputs sit at 0.6 to 0.67 V, where an nfet pair is
 * near threshold at ss. The pair has no clocked tail. A tail's source node falls to about 0.8 V in reset
 * and jumps back at the rising clock edge, which kicked the preamp outputs through the pair's gates and
 * decided every conversion decision wrongly at ss and 85 C. Without it the pair conducts into the reset
@@ -59,6 +59,6 @@ xeqpc eq clkb eqtop vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 xeqna eq seta eqstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xeqnb eqstack setb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xeqnc eq clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xeqsw inp eq inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the quiet capacitors add 0.14 pF a side, which 1 um left at 3 to 5 mV
+xeqsw inp eq inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 um left 3 to 5 mV on the quiet capacitors when it opened
 
 .ends
