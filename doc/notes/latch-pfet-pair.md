@@ -88,8 +88,10 @@ All runs are at ss (1.62 V) on 2026-12-25 with the cell as committed, on the ext
 
 The same converter run also evaluated conversion_10msps at ss, where it has no limit (the row holds at tt only), and found no settled conversion of the -0.95 V input at the 130 MHz clock.
 
+The converter at tt with the same scratch configuration (`--corner tt`, build/runs/conv_tt) gave a DC error of 0.18368 LSB (0.1829 LSB at the 130 MHz clock), no cal_fault, model_agreement 0 LSB, model_fine_agreement 0.22822 LSB and power_mw 0.55664 mW with vdda_ma 0.30158 mA.
+
 At tt and ff the comparator bench on the extracted cells gave 1.1596 ns and 0.7659 ns at worst (`--corner tt` and `--corner ff`, build/runs/cmp_tt and build/runs/cmp_ff).
 
 ## Open
 
-The pair draws current from vdda into the reset devices while clk is low. With both gates at 0.6 V and clk low, the extracted latch alone draws 280 uA at ss, 348 uA at tt (27 C) and up to 498 uA at ff (-40 C), from a 1.8 V supply (ngspice operating point, hand run). At half duty that is about 0.3 mW at tt, more than the rest of the analog circuits. A clocked tail whose source node is held near vdda in reset by a weak pull-up, or a current-limiting tail that stays on, would cut it, and either must keep the kick at the rising clock edge well below the preamp's signal at ss and 85 C.
+The pair draws current from vdda into the reset devices while clk is low. With both gates at 0.6 V and clk low, the extracted latch alone draws 280 uA at ss, 348 uA at tt (27 C) and up to 498 uA at ff (-40 C), from a 1.8 V supply (ngspice operating point, hand run). At half duty that is about 0.3 mW at tt, more than the rest of the analog circuits. We tried a clocked tail (8 um, gate clkb) with a weak pfet that holds its source node near 1 V in reset, added by hand to the extracted latch's netlist without wiring for the new devices (hand runs at ss, extracted preamp, 2026-12-25). The reset current fell to 5.5 uA at tt, and no decision went wrong at either temperature, but the quiet setting at -40 C took 4.18 ns against 3.24 ns for the committed cell in the same hand run. A 16 um tail gave 4.01 ns. A tail therefore needs more speed elsewhere in the cell before it can return.
