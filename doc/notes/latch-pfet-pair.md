@@ -85,6 +85,7 @@ All runs are at ss (1.62 V) on 2026-12-25 with the cell as committed, on the ext
 | converter power_mw | 0.28428 mW | the same run |
 | DRC (KLayout and Magic) and LVS of the latch | no violation, 31 devices and 7 ports match | `signoff run signoff/comparator.toml --only drc,lvs -j 2` |
 | latch.area_um2 | 2218.1 um² (33.8 by 65.6 um) | the same run |
+| latch.wiring_fF | 212.4 fF | `signoff run signoff/comparator.toml --only pex -j 2` |
 
 The same converter run also evaluated conversion_10msps at ss, where it has no limit (the row holds at tt only), and found no settled conversion of the -0.95 V input at the 130 MHz clock.
 
