@@ -108,7 +108,8 @@ foreach level 0.4 0.9
   alter iloadn ac = 0
   let margin_p = ($vnb + $vpb) / $vnb
   let margin_n = ($vpa + $vna) / $vpa
-  let gnet_us[j] = ($vnb + $vpb) / ($vpa * $vnb - $vpb * $vna)      ; uS, with the 1 uA test current
+* in uS, with the 1 uA test current
+  let gnet_us[j] = ($vnb + $vpb) / ($vpa * $vnb - $vpb * $vna)
   let margin[j] = margin_p
   if margin_n < margin_p
     let margin[j] = margin_n
@@ -140,6 +141,8 @@ let itail06 = $itail
 let tail_ratio = itail09 / itail06
 
 * trim transfer at 0.6 V common mode
+* meas interpolates each crossing, and 0.5 mV steps gave the same offsets within 0.01 mV in four times
+* the time on the extracted preamp
 let offset = vector(64)
 let code = 0
 foreach b5 0 1
@@ -154,7 +157,7 @@ foreach b0 0 1
   alter vtrim2 dc = $b2 * $vlogic
   alter vtrim1 dc = $b1 * $vlogic
   alter vtrim0 dc = $b0 * $vlogic
-  dc vdiff -0.06 0.06 0.0005
+  dc vdiff -0.06 0.06 0.002
   let null = 1
   meas dc null when v(outp)=v(outn)
   set nullv = "$&null"

@@ -1,4 +1,3 @@
-"""Drawn beta multiplier with its start-up circuit."""
 from pathlib import Path
 
 import klayout.db as db

@@ -24,13 +24,13 @@ Both cells are drawn mirrored about x = 0 with the two sides' nets exchanged (ou
 - Preamp input pair: four 3 um units a side, abab over baba, which is common centroid and also mirrored with inp and inn exchanged, with a dummy at each row end.
 - Loads and bleed halves: each 7 um bleed half is two 3.5 um units, in two rows (the second is the first with outp and outn exchanged), so every half is mirrored and centred. The two loads sit side by side at the centre of the first row, with dummy loads under them in the second.
 - Trim units: 63 units and one dummy in four rows of 16, with a dummy at each row end and a row of dummies above and below. Each leg fills rows of its own, so that the wiring of the legs that steer to outn at code 32 is about that of leg5, which steers to outp (see the note "Trim leg wiring loads the preamp outputs unequally"). The balance unit stands in a row of its own beside the array, with a dummy across the axis.
-- Latch: the pair and the tail units, the cross-coupled pairs, the reset devices and the output inverters are all mirrored pairs about the axis.
+- Latch: the pfet pair in its own row above the equaliser switch, then the cross-coupled pfets, the cross-coupled nfets with the reset devices, and the SR latch and equaliser rows, every pair mirrored about the axis. The crossings of outa and outb alternate which of them takes metal4.
 
 Dummies have every terminal on their rail and LVS drops them. LVS merges the units into the schematic's devices.
 
 ## Circuit
 
-Both cells are drawn at their schematic sizes. An enlarged latch was tried for the drawn wiring and dropped, because its schematic failed at ss and 85 C (see the note "Latch too weak for its drawn wiring").
+The preamp is drawn at its schematic sizes. The latch was redesigned for its drawn wiring as a StrongARM with a pfet_01v8_lvt pair and no clocked tail, feeding a NAND SR latch (note on the latch input pair at the preamp's low output common mode). An enlarged nfet-input latch was tried first and dropped, because its schematic failed at ss and 85 C (note on the latch too weak for its drawn wiring).
 
 ## Results
 
@@ -39,32 +39,32 @@ All runs are at ss (1.62 V), 2026-12-25, on the cells as committed unless a line
 | Figure | Preamp | Latch |
 |---|---|---|
 | DRC, KLayout and Magic | no violation | no violation |
-| LVS | 104 devices, 15 ports match | 30 devices, 7 ports match |
-| Area (CELL.area_um2) | 17698 um² (68.0 by 260.2 um) | 1829.1 um² (31.5 by 58.0 um) |
-| Wiring (CELL.wiring_fF) | 1279.6 fF, of which nbias about 280 fF | 188.55 fF |
-| Output nodes, extracted wiring | outp 70.6 fF, outn 72.5 fF | outa 10.6 fF, outb 10.4 fF, dropa and dropb 9.6 fF |
+| LVS | 104 devices, 15 ports match | 31 devices, 7 ports match |
+| Area (CELL.area_um2) | 17698 um² (68.0 by 260.2 um) | 2218.1 um² (33.8 by 65.6 um) |
+| Wiring (CELL.wiring_fF) | 1279.6 fF, of which nbias about 280 fF | 212.4 fF |
+| Output nodes, extracted wiring | outp 70.6 fF, outn 72.5 fF | outa 13.3 fF, outb 13.2 fF, dropa and dropb 12.2 fF |
+| Each input, extracted wiring | inp 13.5 fF, inn 13.9 fF (4.3 fF between them) | |
 
-The area and wiring figures and the first two rows are from `signoff run signoff/comparator.toml -j 2` (build/signoff/comparator), which also caught the planted fault (a cross-coupled gate of the latch on its own drain) by LVS. The node figures are from `signoff extract signoff/comparator.toml preamp latch`.
+The preamp figures are from `signoff run signoff/comparator.toml -j 2` and `signoff extract`, the latch figures from `signoff run signoff/comparator.toml --only drc,lvs -j 2` on the pfet-input latch (note on the latch input pair). The input figures are sums of the coupling capacitors on inp and inn in the preamp netlist of the converter run at ff below.
 
 | Bench (row) | Schematic | Extracted preamp and latch |
 |---|---|---|
-| comparator, -40 C (comparator_resolve, at most 4 ns) | 3.0934 ns | no value, 44 wrong or late decisions |
-| comparator, 85 C | 1.8641 ns | no value, 38 wrong or late decisions |
-| comparator_noise (at most 0.6 mV) | 0.205 mV (0.135 mV quiet) | 0.152 mV (0.127 mV quiet) |
-| preamp (gain, load margin, trim range) | see below | not run, see Open |
+| comparator, -40 C (comparator_resolve, at most 4 ns) | 0.988 ns | 3.266 ns (conversion 2.78, quiet 3.27) |
+| comparator, 85 C | 0.570 ns | 1.710 ns |
+| comparator_noise (at most 0.6 mV) | | 0.153 mV (0.128 mV quiet) |
+| preamp, extracted preamp with the first latch (gain, load margin, trim range) | 8.07 and 6.76, 0.147 nominal, 31.9 mV | 7.46 and 5.97, 0.146 nominal, 34.6 mV |
 
-The schematic comparator figures are from `signoff sim signoff/newsar.toml comparator --corner ss --schematic -j 2 --out build/runs/comparator_ss_sch`, made before any change here, and the extracted ones from the sign-off run above. The noise figures are from `signoff sim signoff/newsar.toml comparator_noise --corner ss -j 2` with `--out build/runs/noise_ss_b` and, with `--schematic`, `--out build/runs/noise_ss_sch_b`; they are estimates from .noise. Hand runs of the bench's deck at ss with one cell extracted at a time (ngspice on a copy of the bench's run deck, 2026-12-25) gave, at -40 C, 2.99 ns for the extracted preamp with the schematic latch, and no correct decision for the extracted latch with the schematic preamp, so the latch is what misses.
+The comparator figures of the pfet-input latch are from `signoff sim` of the comparator bench at ss with preamp and latch extracted, and with `--schematic`. The preamp figures are from `signoff sim signoff/newsar.toml preamp --corner ss --samples 0 -j 2` with the preamp extracted and the first latch as its load, after the bench learned to read the load margin from the outputs' nodal admittance (0.1444 against 0.1469 by device transconductance on the schematic). The extracted preamp loses gain at 85 C (5.97 against 6.76), so preamp_gain now misses at ss as well as at ff.
 
-The preamp bench at ss on the schematic, run with the enlarged latch of the dropped attempt as its load (`signoff sim signoff/newsar.toml preamp --corner ss --schematic -j 2 --out build/runs/preamp_ss_sch`), gave a smallest gain of 6.76 (85 C) and 8.07 (-40 C), a load margin of 0.053 to 0.093 over the four -40 C samples, and a trim range of 31.9 mV at -40 C.
+The converter with every drawn block extracted gave at ss a DC error of 0.54 LSB, model_agreement 1 LSB and model_fine_agreement 0.488 LSB, at tt 0.18 LSB, 0 and 0.228 LSB, with a power of 0.557 mW at tt, and at ff 1.02 LSB, 1 and 0.499 LSB (`signoff sim signoff/newsar.toml converter --corner C --samples 0 -j 2`, 2026-12-25, the ss and tt runs on a copy of the configuration with the same cells). At ff the codes of -0.95 V and +0.95 V are 0 and 1023, outside the code range rows, because the fixed top-plate capacitance is 4.93 Cu against 3.91 Cu with the preamp and latch as schematics.
 
-The converter at ss (`signoff sim signoff/newsar.toml converter --corner ss --samples 0 -j 2`) with the drawn preamp, latch and array gave a DC error of 32.2 LSB with cal_fault set (build/runs/conv_ss), against 0.93 LSB and no fault with every block schematic (the same with `--schematic`, build/runs/conv_ss_sch). The converter cannot work until the comparator row is met.
+## Failures
 
+### Latch with no margin for wiring
+
+The first drawn latch, an nfet-input StrongARM as in the schematic, made no correct decision on its extracted wiring (44 and 38 wrong or late decisions at -40 C and 85 C). Its cause and the pfet-input latch that replaced it are in the note on the latch's drawn wiring and the note on the latch input pair.
 
 ## Open
 
-The comparator row is not met on the two extracted cells, and the sign-off of the comparator configuration ends SIGNOFF FAIL. Two things stand in the way.
-
-- The drawn latch carries about 10.5 fF on each output and 9.6 fF on each drop node, where 2 fF on each output already takes the schematic from 3.1 to 4.0 ns. The next step is a latch core drawn without trunks for its output and drop nodes (shared channels between the nfet and pfet rows), or a latch with more margin whose pair does not kick the preamp outputs.
-- signoff does not measure the row while any cell of the bench lacks a layout, and the bias cell has none ("bias has no layout yet; not measured"), so the row cannot pass here until bias is drawn.
-
-The preamp bench reads the bleed halves' transconductance by device name (`@m.xpre.xbleedpn...[gm]`), which the extracted netlist does not keep, so with the drawn preamp in the newsar configuration the preamp rows give no value (build/runs/preamp_ss, 2026-12-25) until that bench measures it another way.
+- The drawn preamp raises the fixed top-plate capacitance by about 1 Cu at ff. Each input carries 13.5 fF of wiring, 4.3 fF of it to the other input and about 2.3 fF to the outputs, where the pair's gain multiplies it. The input pair's gate wiring should be drawn shorter and kept away from the other input and from the outputs, which is the next step for the code range rows.
+- The pfet pair of the latch conducts into the reset devices while clk is low, about 350 uA at tt. A clocked tail cut it to 5.5 uA but took the quiet setting to 4.18 ns at -40 C (note on the latch input pair).
