@@ -15,6 +15,10 @@ import klayout.db as db
 
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
+# LAYERS
+NWELL, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (64, 20), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+LABEL = {MET3: (70, 5)}
+
 
 def generate(layout, devices):
     """devices: {key: (kit device, {generator parameter: value})}.
@@ -52,3 +56,41 @@ def generate(layout, devices):
             layout.create_cell(name).copy_tree(drawn.cell(name))
         cells.update({key: layout.cell(name).cell_index() for key in keys})
     return cells
+
+
+class Drawing:
+    """A top cell and the wires, vias and labels that a layout script draws in it."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(box)
+
+    def pad(self, layer, x, y, half_x, half_y):
+        self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def via1(self, x, y, upright=True):
+        self.pad(VIA1, x, y, 75, 75)
+        self.pad(MET1, x, y, *((130, 160) if upright else (160, 130)))
+        self.pad(MET2, x, y, 130, 160)
+
+    def via2(self, x, y):
+        self.pad(VIA2, x, y, 100, 100)
+        self.pad(MET2, x, y, 140, 185)
+        self.pad(MET3, x, y, 170, 170)
+
+    def via3(self, x, y):
+        self.pad(VIA3, x, y, 100, 100)
+        self.pad(MET3, x, y, 200, 160)
+        self.pad(MET4, x, y, 200, 200)
+
+    def label(self, text, x, y, layer=MET3):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+
+def shapes(layout, cell_index, layer):
+    return [shape.bbox() for shape in layout.cell(cell_index).shapes(layout.layer(*layer)).each()]

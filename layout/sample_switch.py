@@ -2,13 +2,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from devices import generate
+from devices import MET1, MET2, MET3, MET4, NWELL, Drawing, generate, shapes
 
 OUTPUT = Path("build/gds/sample_switch.gds")
-
-# LAYERS
-NWELL, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (64, 20), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-LABEL = {MET3: (70, 5)}
 
 NFET, NFET_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 PFET, PFET_LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
@@ -87,42 +83,6 @@ CHANNEL_CLEARANCE = 600
 CAP_CLEARANCE = 2000
 
 
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("sample_switch")
-
-    def rect(self, layer, x1, y1, x2, y2):
-        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(*layer)).insert(box)
-
-    def pad(self, layer, x, y, half_x, half_y):
-        self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
-
-    def via1(self, x, y, upright=True):
-        self.pad(VIA1, x, y, 75, 75)
-        self.pad(MET1, x, y, *((130, 160) if upright else (160, 130)))
-        self.pad(MET2, x, y, 130, 160)
-
-    def via2(self, x, y):
-        self.pad(VIA2, x, y, 100, 100)
-        self.pad(MET2, x, y, 140, 185)
-        self.pad(MET3, x, y, 170, 170)
-
-    def via3(self, x, y):
-        self.pad(VIA3, x, y, 100, 100)
-        self.pad(MET3, x, y, 200, 160)
-        self.pad(MET4, x, y, 200, 200)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(db.Point(x, y))))
-
-
-def shapes(layout, cell_index, layer):
-    return [shape.bbox() for shape in layout.cell(cell_index).shapes(layout.layer(*layer)).each()]
-
-
 def pins(layout, cell_index):
     """Metal1 of one drawn transistor: left and right diffusion, upper gate pad, and the left ring side if wired."""
     found = {}
@@ -151,7 +111,7 @@ def well_runs():
 
 
 def main():
-    drawing = Drawing()
+    drawing = Drawing("sample_switch")
     layout, rect = drawing.layout, drawing.rect
     runs = well_runs()
     ties = {names[0] for _, names in runs} | {SUBSTRATE_TIE}
@@ -242,7 +202,7 @@ def main():
         y = track_y[net]
         rect(MET3, left, y - TRACK_WIDTH // 2, right, y + TRACK_WIDTH // 2)
         if net in PORTS:
-            drawing.label(MET3, net, min(left + 150 + 2500 * PORTS.index(net), right - 150), y)
+            drawing.label(net, min(left + 150 + 2500 * PORTS.index(net), right - 150), y)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
