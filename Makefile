@@ -43,19 +43,21 @@ pytest:
 
 # The switch and comparator configurations run beside the converter's, one
 # core each, so that the whole run stays within CI's 30 minutes. -O keeps
-# each run's report in one piece.
+# each run's report in one piece. MAKEFLAGS is cleared for signoff, because
+# the stock OpenROAD flow under the flow bench breaks when it inherits the
+# job server.
 signoff: cosim $(DRAWN)
 	signoff run $(ARRAY_CONFIG)
 	$(MAKE) --no-print-directory -j 3 -O signoff-newsar signoff-switch signoff-comparator
 
 signoff-newsar:
-	signoff run $(SIGNOFF_CONFIG)
+	MAKEFLAGS= MFLAGS= signoff run $(SIGNOFF_CONFIG)
 
 signoff-switch:
-	signoff run $(SWITCH_CONFIG) -j 1
+	MAKEFLAGS= MFLAGS= signoff run $(SWITCH_CONFIG) -j 1
 
 signoff-comparator:
-	signoff run $(COMPARATOR_CONFIG) -j 1
+	MAKEFLAGS= MFLAGS= signoff run $(COMPARATOR_CONFIG) -j 1
 
 pending:
 	@echo "Open items (signoff/pending):"
