@@ -17,59 +17,68 @@ newsar is a 10-bit, 8 MS/s fully differential SAR ADC on SKY130 for the I or Q b
  vref --R+L--> ref_decap (cap_mim_m3_1) --> drivers, sub-node reset, vcm_gen
 ```
 
-Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The release run of 2026-12-25, ending 01:25 UTC (`signoff run --release` on each configuration, on commit 24488ab), ended `SIGNOFF PASS` for the drawn array (`signoff/dac_array.toml`) and `SIGNOFF FAIL` for the converter (`signoff/newsar.toml`), because a release allows no open row. The CI run of the same commit ended `SIGNOFF OPEN` for the converter, with every failing row on the pending list. Of the converter's 28 rows, 23 are met, and the model DNL, the model's fine agreement at ss, the oxide voltage of the input gates, the preamp gain and the preamp's load margin are not. Those five stand in `signoff/pending` with their best figures, their recorded attempts and the analysis of why they are missed, set out under Open rows below, together with one test case of the model. The converter is not signed off, and its release waits for the lock's owner to judge the open rows.
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The CI run of commit 47e0fa3 on a clean clone (2026-12-25, ending 07:24 UTC) ended `SIGNOFF PASS` for the drawn array (`signoff/dac_array.toml`) and for the drawn comparator (`signoff/comparator.toml`: preamp, latch and bias), and `SIGNOFF OPEN` for the drawn sampling switch (`signoff/sample_switch.toml`) and for the converter (`signoff/newsar.toml`), every failing item being on the pending list. The converter is not signed off. With every drawn block extracted, its open rows are the model DNL, the oxide voltage of the input gates, the preamp's gain and load margin, the code range at ff and one of the five mismatch samples at tt, set out under Open rows below with their figures and what was tried.
 
 ## Results
 
-Every figure below comes from that release run, and the CI run of the same commit on a clean clone gave the same figures. The capacitor arrays are drawn (`layout/dac_array.py`) and every converter, bridge and model figure uses the extracted array; the other analog blocks are schematic, with estimated wires outside the array. Noise figures are estimates from .noise. `doc/datasheet.md`, generated from the release run, lists every row with its least, typical and greatest value and its plots.
+Every figure below comes from that CI run. The capacitor arrays, the sampling switches, the preamp, the latch and the bias are drawn (one script each under `layout/`) and extracted with their capacitance, and every converter, model and block figure uses their extracted netlists. clock_gen, vcm_gen, the DAC drivers, the calibration gate, the sub-node reset and ref_decap are still schematics, with estimated wires between blocks. Noise figures are estimates from .noise. `doc/datasheet.md`, generated from the same run, lists every row with its least, typical and greatest value and its plots.
 
-![Drawn capacitor array](doc/dac_array.png)
+| Drawn block | Area | Layout |
+|---|---|---|
+| Capacitor array, one side | 4981.8 um² | ![array](doc/dac_array.png) |
+| Sampling switch, one side | 2131.6 um² | ![switch](doc/sample_switch.png) |
+| Preamp | 17698 um² | ![preamp](doc/preamp.png) |
+| Latch | 2218.1 um² | ![latch](doc/latch.png) |
+| Bias | 1394.9 um² | ![bias](doc/bias.png) |
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| DC error after calibration, 4 inputs | 2 LSB | 0.27 (tt), 0.52 (ss), 0.42 (ff) LSB | tt, ss, ff | transistors, extracted arrays | met |
-| DC error, five mismatch samples | 2 LSB | 0.66 to 1.06 LSB | tt | transistors, extracted arrays | met |
-| DC error at 10 MS/s (stretch) | 2 LSB | 0.53 LSB | tt | transistors, extracted arrays | met |
-| Gain error (reported) | none | +3.4 % (tt), +2.9 % (ss), +4.2 % (ff) | tt, ss, ff | transistors, extracted arrays | reported |
-| Codes of -0.95 V and +0.95 V | 1 and 1022 | 9 and 1015 (tt), 12 and 1013 (ss), 5 and 1019 (ff) | tt, ss, ff | transistors, extracted arrays | met |
-| Analog and reference power at 8 MS/s | 1.2 mW | 0.126 mW | tt | transistors, extracted arrays | met |
-| Comparator common mode, last decision | 0.4 V | 0.414 (tt), 0.412 (ss), 0.417 (ff) V | tt, ss, ff | transistors, extracted arrays | met |
-| Sub node minimum | 0.05 V | 0.33 (tt), 0.39 (ss), 0.46 (ff) V | tt, ss, ff | transistors, extracted arrays | met |
-| Model agreement with the transistor codes | 1 LSB | 1 (tt), 1 (ss), 1 (ff) | tt, ss, ff | model and transistors, extracted arrays | met |
-| Model agreement before the final rounding | 0.5 LSB | 0.10 (tt), 0.58 (ss), 0.15 (ff) | tt, ss, ff | model and transistors, extracted arrays | **missed at ss**, pending |
-| Model DNL after calibration | 0.7 LSB | 0.50 to 0.71 (tt), 0.45 to 0.53 (ss), 0.48 to 0.69 (ff) | tt, ss, ff, 4 samples | model, extracted arrays | **missed**, pending |
-| Model DNL before calibration (reported) | none | 0.63 to 0.93 LSB | tt, ss, ff, 4 samples | model, extracted arrays | reported |
-| Model missing codes | 0 | 0 | tt, ss, ff, 4 samples | model, extracted arrays | met |
-| Model SNDR, -0.5 dBFS near 4 MHz (stretch 57 dB) | 55 dB | 57.5 to 58.6 (tt), 58.9 to 59.3 (ss), 57.2 to 58.2 (ff) | tt, ss, ff, 4 samples | model, extracted arrays | met, stretch met |
-| Sub-DAC weight through the bridge | 1.0 Cu | 1.069 (tt), 1.077 (ss), 1.061 (ff) | tt, ss, ff | extracted array, schematic reset | met |
+| DC error after calibration, 4 inputs | 2 LSB | 0.18 (tt), 0.54 (ss), 1.02 (ff) LSB | tt, ss, ff | transistors, extracted blocks | met |
+| DC error, five mismatch samples | 2 LSB | 0.50 to 1.15 LSB, and 36.2 LSB with cal_fault at sample 2 | tt | transistors, extracted blocks | **missed**, pending |
+| DC error at 10 MS/s (stretch) | 2 LSB | 0.18 LSB | tt | transistors, extracted blocks | met |
+| Gain error (reported) | none | +4.6 % (tt), +3.8 % (ss), +5.2 % (ff) | tt, ss, ff | transistors, extracted blocks | reported |
+| Codes of -0.95 V and +0.95 V | 1 and 1022 | 3 and 1021 (tt), 7 and 1017 (ss), 0 and 1023 (ff) | tt, ss, ff | transistors, extracted blocks | **missed at ff**, pending |
+| Analog and reference power at 8 MS/s | 1.2 mW | 0.557 mW | tt | transistors, extracted blocks | met |
+| Comparator common mode, last decision | 0.4 V | 0.417 (tt), 0.414 (ss), 0.420 (ff) V | tt, ss, ff | transistors, extracted blocks | met |
+| Sub node minimum | 0.05 V | 0.52 (tt), 0.45 (ss), 0.33 (ff) V | tt, ss, ff | transistors, extracted blocks | met |
+| Model agreement with the transistor codes | 1 LSB | 0 (tt), 1 (ss), 1 (ff) | tt, ss, ff | model and transistors | met |
+| Model agreement before the final rounding | 0.5 LSB | 0.23 (tt), 0.49 (ss), 0.50 (ff) | tt, ss, ff | model and transistors | met |
+| Model DNL after calibration | 0.7 LSB | 0.44 to 0.90 LSB, worst at ss sample 4 | tt, ss, ff, 4 samples | model | **missed**, pending |
+| Model DNL before calibration (reported) | none | 0.64 to 0.97 LSB | tt, ss, ff, 4 samples | model | reported |
+| Model missing codes | 0 | 0 | tt, ss, ff, 4 samples | model | met |
+| Model SNDR, -0.5 dBFS near 4 MHz (stretch 57 dB) | 55 dB | 58.1 to 58.8 dB | tt, ss, ff, 4 samples | model | met, stretch met |
+| Sub-DAC weight through the bridge | 1.0 Cu | 1.061 to 1.077 | tt, ss, ff | extracted array | met |
 | C4, C5, C6 against their share of C7 | 0.1 fF | -0.044, -0.033, -0.006 fF | tt, ss, ff | extracted array | met |
-| Array area (reported) | none | 4981.8 um² per side | | drawn array | reported |
-| DRC, LVS of the array | clean | clean | | drawn array | met |
-| Comparator, 1 mV resolves while common mode falls | 4 ns | 3.09 ns (-40 C), 1.86 ns (85 C) | ss | schematic | met |
-| Comparator input noise | 0.6 mV | 0.20 (ss) to 0.34 (ff) mV | tt, ss, ff | schematic, .noise estimate | met |
-| Preamp gain, 0.4 to 0.9 V common mode | 6 | 7.26 and 5.77 (tt, -40 and 85 C), 8.07 and 6.76 (ss), 6.39 and 4.52 (ff) | tt, ss, ff | schematic | **missed**, pending |
-| Preamp net load margin, four mismatch samples | 0.3 | 0.053 to 0.093 | ss, -40 C | schematic | **missed**, pending |
-| Preamp offset trim range | 30 mV | 34.2 and 39.9 (tt), 31.9 and 35.8 (ss), 37.2 and 44.8 (ff) mV | tt, ss, ff, -40 and 85 C | schematic | met |
-| Bias start-up, tail current 1 us after the ramp | 0.95 | 1.00 | tt, ss, ff | schematic | met |
-| Sampling HD3, 4 MHz | -63 dBFS | -71.3 (-40 C), -71.1 (85 C) | ss | schematic | met |
-| Largest gate-oxide voltage over vdda | 1.0 | 1.037 (tt), 1.042 (ss), 1.037 (ff) | tt, ss, ff | schematic | **missed**, pending |
+| Comparator, 1 mV resolves while common mode falls | 4 ns | 3.27 ns (-40 C), 1.71 ns (85 C) | ss | extracted preamp, latch and bias | met |
+| Comparator input noise | 0.6 mV | 0.15 (ss) to 0.26 (ff) mV | tt, ss, ff | extracted comparator, .noise estimate | met |
+| Preamp gain, 0.4 to 0.9 V common mode | 6 | 6.68 and 4.71 (tt, -40 and 85 C), 7.46 and 5.97 (ss), 5.75 and 3.37 (ff) | tt, ss, ff | extracted preamp | **missed**, pending |
+| Preamp net load margin, four mismatch samples | 0.3 | -19.6 to 0.090 | ss, -40 C | extracted preamp | **missed**, pending |
+| Preamp offset trim range | 30 mV | 34.6 to 47.9 mV | tt, ss, ff, -40 and 85 C | extracted preamp | met |
+| Bias start-up, tail current 1 us after the ramp | 0.95 | 1.00 | tt, ss, ff | extracted bias and preamp | met |
+| Sampling HD3, 4 MHz | -63 dBFS | -70.9 (-40 C), -70.7 (85 C) | ss | extracted switch and array | met (held open in the switch's configuration, see below) |
+| Largest gate-oxide voltage over vdda | 1.0 | 1.026 (tt), 1.037 (ss), 1.028 (ff) | tt, ss, ff | extracted switch and array | **missed**, pending |
+| DRC (KLayout and Magic) and LVS of every drawn block | clean | clean | | drawn blocks | met |
 | Logic bench: first corrected code | 160 cycles | 154 | | RTL | met |
 | Logic bench failures | 0 | 0 of 14 cases | | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL, Icarus | met |
 | Controller setup and hold slack, 5 % derate | 0 ns | setup 0.684, hold 0.161 ns | slow, fast | routed on sky130hd | met |
 | Controller routing violations | 0 | 0 | | routed on sky130hd | met |
 
-The planted faults (`tests/faults/`) are all caught in that run: a removed start-up device of the bias, a narrow input gate that moves the model's SNDR below 55 dB, a swapped trim sign in the controller, and in the drawn array a mistyped bridge plate and a C2 line drawn on C3's track. The design failures met so far are described in `doc/notes/`, and the block benches at the corner crossings beyond the sign-off corners are in `doc/notes/corner-crossings.md`.
+The planted faults (`tests/faults/`) are all caught in that run: in the converter's configuration a start-up device of the bias with its gate on vss, a narrow input gate that raises the sampling HD3 to -48 dBFS at ss (both drawn and netlisted alike), and a swapped trim sign in the controller; in the drawn array a mistyped bridge plate and a C2 line drawn on C3's track; a latch cross-coupled gate on its own drain; and a boost-node pfet of the switch with its well on vdda. The design failures met so far are described in `doc/notes/`, and the block benches at the corner crossings beyond the sign-off corners are in `doc/notes/corner-crossings.md`.
 
 ## Open rows
 
-Each row of `signoff/pending` is printed by CI, with its best figure, its recorded attempts and the analysis of why this design does not reach it.
+Each row of `signoff/pending` is printed by CI, with its best figure, its recorded attempts and the analysis of why this design does not reach it yet.
 
-- **Model DNL after calibration** (`newsar:spec:model_dnl`), 0.710 LSB at tt sample 1 against 0.7. The bridge was redrawn for a sub-DAC of 1.07 Cu, in the valley of the model's own sweep (note on the sub-DAC weight and the calibrated DNL), which lowered the count of seeded calibrations above 0.7 LSB. Twenty noise seeds on each of the twelve samples (`make model-seeds`) still put 12 of 240 above 0.7 LSB and the worst at 0.86 LSB, against the study's target of 0.6. With noise-free measurement frames the worst is 0.67 LSB. Each of C1 to C3 is measured once against the stored weights below it, so the stored C1 scatters by about 0.23 LSB, and averaging those frames needs about 82 cycles that the 160-cycle start-up does not have. Four sub-DAC frames, a calibrated C4 and a calibration switch without its pfet dummy did not move the tail.
-- **Model agreement before the final rounding** (`newsar:spec:model_fine_agreement`), 0.575 LSB at ss against 0.5, met at tt and ff. At ss the transistors' measurement frames store C1 to C3 0.1 to 0.25 LSB lower than the model does, and lower again at 130 MHz, which points to the quiet preamp's recovery after the large target step (note on top-plate charge).
-- **Oxide voltage of the input gates** (`newsar:spec:sampling_oxide`), 1.042 of vdda at ss, read on the simulator's own time points. The bootstrap sequence was changed as planned (the capacitor bottom held until the upper node has risen, a slow pull-down drive), which brought the sampling HD3 at the ff, 85 C, 1.62 V crossing to -79.3 dBFS. What is left is the phase nets from clock_gen passing the rails by 2 to 5 % at their edges. Neutralizing capacitors in clock_gen reached 1.014 to 1.019 but moved the converter's gain by 0.08 % at ff, where the model's decks, which drive the gates with their own phases, do not follow, so they were held back (note on oxide voltage above vdda).
-- **Preamp gain** (`newsar:spec:preamp_gain`), 4.52 at ff and 85 C against 6, and **preamp load margin** (`newsar:spec:preamp_load_margin`), 0.053 against 0.3. The pair alone has an intrinsic gain of 5.8 at ff, 85 C and 0.4 V common mode at its fixed length of 0.35 um. Every cascode that reached a gain of 6 and the margin slowed the latch past the comparator's 4 ns at ss, because the outputs sat lower or recovered slowly after the common mode returned to 0.9 V (notes on preamp gain and on the cascoded preamp with drain sinks).
-- **A test case of the model** (`c2_heavy_calibrated_dnl`): with the sub-DAC at 1.07 Cu a C2 one LSB heavy moves the cut pieces of the code grid, so the calibrated DNL no longer stays within 0.05 LSB of the reference array. It runs as an expected failure that does not fail CI.
+- **Code range at ff** (`newsar:spec:code_range_low`, `code_range_high`): -0.95 V and +0.95 V convert to codes 0 and 1023 at ff against 1 and 1022. The drawn switch and preamp raise the fixed top-plate capacitance to 4.93 Cu at ff, against the 3.5 Cu that the code range allows; most of the rise is the preamp's input wiring, part of which couples to the other input and to the preamp's own outputs (note on the code range with the drawn front end). No attempt yet.
+- **DC error over mismatch samples** (`newsar:spec:dc_accuracy_mismatch`): the second of five samples at tt raised cal_fault and converted 36 LSB off, while the other four gave 0.50 to 1.15 LSB. The extracted netlists draw other mismatch than the schematics, and the drawn preamp latches in three of its four ss samples, which points at the comparator's offset under mismatch (note on the calibration fault at one mismatch sample). No attempt yet.
+- **Model DNL after calibration** (`newsar:spec:model_dnl`), 0.90 LSB at ss sample 4 against 0.7 on the drawn blocks, 0.74 before them. Each of C1 to C3 is measured once against the stored weights below it, so the frame noise scatters the stored C1 by about 0.23 LSB, and averaging those frames needs about 82 cycles that the 160-cycle start-up does not have (notes on the sub-DAC weight and the calibrated DNL, and on the thin margin of the model DNL).
+- **Oxide voltage of the input gates** (`newsar:spec:sampling_oxide`, `sample_switch:spec:sampling_oxide/schematic`), 1.037 of vdda at ss on the drawn switch. With ideal phases in place of clock_gen the drawn switch reads 1.051 to 1.053, so the excess is the cell's own response to the phase edges, not only clock_gen's overshoot (note on oxide voltage above vdda).
+- **Preamp gain and load margin** (`newsar:spec:preamp_gain`, `preamp_load_margin`): the extracted preamp's gain is 3.37 at ff and 85 C against 6, 10 to 25 % below the schematic's, and three of its four ss mismatch samples have a negative net load margin. Every cascode that reached a gain of 6 and the margin slowed the latch past the comparator's 4 ns at ss (notes on preamp gain and on the cascoded preamp with drain sinks).
+- **The switch's own configuration** (`sample_switch:spec:sampling_hd3`, `sampling_oxide`): its bench holds clock_gen, the calibration gate, the DAC drivers and the sub-node reset, which are not drawn, so signoff holds both rows open; HD3 itself is met at -70.9 dBFS.
+- **A test case of the model** (`c2_heavy_calibrated_dnl`) and **clock_gen's internal overshoot** (`clock_gen_phase_overshoot`) are project rows, unchanged.
+
+The model's fine agreement with the transistor codes, open at ss until this revision, is met at every corner: the model now replays the precharge of each calibration frame through the calibration gates and DAC drivers, whose residue at ss, -40 C it had left out (note on the precharge residue of calibration frames).
 
 ## Setting up
 
@@ -79,7 +88,7 @@ The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE 
 make test
 ```
 
-`make test` is what CI runs: the pytest cases of the measurement code, the spectrum code, the model and the datasheet generator, the pending list, `signoff run` on every configuration in `signoff/`, and the datasheet of that run written under `build/datasheet`. On a clean clone of commit 24488ab, with an empty HOME, `.ci/run` took 19 min 54 s on 8 cores on 2026-12-25 and passed: `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the converter, every failing item being on the pending list.
+`make test` is what CI runs: the pytest cases of the measurement code, the spectrum code, the model and the datasheet generator, the pending list, `signoff run` on every configuration in `signoff/` (the array first, then the converter beside the switch and the comparator), and the datasheet of that run written under `build/datasheet`. On a clean clone of commit 47e0fa3, with an empty HOME, `.ci/run` took 25 min 53 s on 8 cores on 2026-12-25 and passed: `SIGNOFF PASS` for the array and the comparator and `SIGNOFF OPEN` for the switch and the converter, every failing item being on the pending list.
 
 ## Commands
 
