@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from devices import MET1, MET2, MET3, NWELL, Drawing, generate, shapes
+from devices import MET1, MET2, MET3, NWELL, Drawing, generate, shapes, well_runs
 
 OUTPUT = Path("build/gds/bias.gds")
 
@@ -66,21 +66,10 @@ def pins(layout, cell_index, wired):
     return found
 
 
-def well_runs():
-    runs, previous = [], None
-    for name, (*_, well) in ROW.items():
-        if well and well == previous:
-            runs[-1][1].append(name)
-        elif well:
-            runs.append((well, [name]))
-        previous = well
-    return runs
-
-
 def main():
     drawing = Drawing("bias")
     layout, rect = drawing.layout, drawing.rect
-    runs = well_runs()
+    runs = well_runs(ROW)
     ties = {names[0] for _, names in runs} | SUBSTRATE_TIES
 
     # GENERATED DEVICES

@@ -94,3 +94,18 @@ class Drawing:
 
 def shapes(layout, cell_index, layer):
     return [shape.bbox() for shape in layout.cell(cell_index).shapes(layout.layer(*layer)).each()]
+
+
+def well_runs(row):
+    """Neighbouring devices of a row on one well net, each run to be covered by one drawn nwell.
+
+    row: {name: (..., well)} in drawing order, a well of None being the substrate.
+    """
+    runs, previous = [], None
+    for name, (*_, well) in row.items():
+        if well and well == previous:
+            runs[-1][1].append(name)
+        elif well:
+            runs.append((well, [name]))
+        previous = well
+    return runs

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from devices import MET1, MET2, MET3, MET4, NWELL, Drawing, generate, shapes
+from devices import MET1, MET2, MET3, MET4, NWELL, Drawing, generate, shapes, well_runs
 
 OUTPUT = Path("build/gds/sample_switch.gds")
 
@@ -98,22 +98,10 @@ def pins(layout, cell_index):
     return found
 
 
-def well_runs():
-    """Neighbouring pfets on one well net, each run to be covered by one drawn nwell."""
-    runs, previous = [], None
-    for name, (*_, well) in ROW.items():
-        if well and well == previous:
-            runs[-1][1].append(name)
-        elif well:
-            runs.append((well, [name]))
-        previous = well
-    return runs
-
-
 def main():
     drawing = Drawing("sample_switch")
     layout, rect = drawing.layout, drawing.rect
-    runs = well_runs()
+    runs = well_runs(ROW)
     ties = {names[0] for _, names in runs} | {SUBSTRATE_TIE}
 
     # GENERATED DEVICES
