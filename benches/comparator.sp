@@ -9,8 +9,9 @@ vddd vddd 0 {vddd}
 * TOP PLATES
 * Two passes of eleven decisions at +1 mV and -1 mV alternating, the first starting with +1 mV and the
 * second with -1 mV. The common mode falls by 50 mV per decision from 0.9 V to 0.4 V, and every step is
-* made 200 ps after the falling clock edge before its decision, as the DAC does. Two cycles before each pass hold
-* the opposite sign, so that every decision must toggle the SR latch.
+* made 200 ps after the falling clock edge before its decision, so the preamp has the rest of the half
+* period. In the converter the DAC moves one routed controller delay later (converter bench). Two cycles
+* before each pass hold the opposite sign, so that every decision must toggle the SR latch.
 vinp drivep 0 pwl(
 + 0.000n 0.8995  10.0080n 0.8995  10.2080n 0.8995  19.6220n 0.8995  19.8220n 0.9005  29.2380n 0.9005
 + 29.4380n 0.8495  38.8520n 0.8495  39.0520n 0.8005  48.4670n 0.8005  48.6680n 0.7495  58.0830n 0.7495

@@ -8,6 +8,8 @@ newsar converter: reset, calibrate, then convert four DC inputs
 .param dc1=-0.95 dc2=-0.31 dc3=0.33 dc4=0.95
 .param vcm_in=0.9
 
+* The bench adds the routed controller's clock-to-output delay of each port
+* (benches/controller_delays.txt) behind the co-simulation's own 10 ps.
 .model newsar_controller d_cosim simulation="newsar_cosim.so" delay=10p
 
 * SUPPLIES AND REFERENCE

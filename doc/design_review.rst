@@ -4,7 +4,8 @@ Design review
 Cases R1 to R9 come from the design review of the architecture plan and
 cases S1 to S3 from a second reading of it. Findings A1 to A7 come from the
 review of the first cut against the plan's second revision, and B1 to B5
-from the review of the third revision. All worked concrete cases by hand,
+from the review of the third revision. C1 comes from a converter run at
+the routed controller's delay. All worked concrete cases by hand,
 with no simulation. Every case from R1 to A7 has a fix in the design as
 built. Of B1 to B5, B4 is fixed, B1, B2 and B3 (at ss) are open with the
 rows that cover them listed in signoff/pending, and B5 belongs to the I/Q
@@ -254,3 +255,9 @@ that each row names.
      - The other channel steps between mid-scale and +/-0.95 V and between
        +0.3 and +0.95 V.
      - Not built yet: belongs to the I/Q pair.
+   * - C1
+     - With the routed controller's DAC delay the preamp re-amplified the
+       last residue; DC error 4.7 LSB at tt.
+     - fatal
+     - Latch clock held until a delay line passes the DAC move.
+     - Converter bench at routed delays (run in CI); ss open.

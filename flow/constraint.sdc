@@ -27,6 +27,14 @@ set_input_delay {*}$outside -min 0.0 [get_ports comp]
 set_output_delay {*}$outside -max 1.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
+# DAC OUTPUTS
+# The converter holds its preamp outputs equalised until a fixed delay after
+# the edge (clock_gen's latch hold), so every DAC line must arrive well
+# inside it. The bound counts from the clock port. The lines feed no
+# register, so they carry no hold bound and get no hold buffers.
+set_output_delay -clock clk -max [expr {9.615 - 2.8}] [get_ports {lower_p[*] lower_n[*]}]
+set_false_path -hold -to [get_ports {lower_p[*] lower_n[*]}]
+
 # ASYNCHRONOUS RESET
 # rst_n reaches only the clear pins of the two-flop synchroniser, which takes
 # care of its release. The bound keeps the wire from the pin short.

@@ -16,9 +16,11 @@ fail() {
 }
 
 # REPORTS PRESENT AND CURRENT
-for report in "$slack_report" "$drc_report" "$route_log" "$typical_report"; do
+delay_reports=$(for liberty in tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95; do echo "$reports/6_output_delay_$liberty.rpt"; done)
+for report in "$slack_report" "$drc_report" "$route_log" "$typical_report" $delay_reports; do
   [ -f "$report" ] || fail "missing $report"
-  for input in rtl/sar_controller.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/typical.tcl; do
+  for input in rtl/sar_controller.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/typical.tcl \
+      flow/output_delay.tcl; do
     [ "$report" -nt "$project/$input" ] || fail "$report is older than $input"
   done
 done
@@ -69,8 +71,13 @@ number='^[0-9]+(\.[0-9]+)?$'
 area=$(typical cell_area_um2) && [[ $area =~ $number ]] || fail "no cell area in $typical_report"
 power=$(typical total_power_mw) && [[ $power =~ $number ]] || fail "no total power in $typical_report"
 
+# CONTROLLER DELAYS
+# The converter bench must apply delays no shorter than the routed ones.
+delays=$(cd "$project" && python3 -m newsar.delays check) || fail "the routed delays could not be compared with the table"
+
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
 echo "controller_area_um2 = $area"
 echo "controller_power_mw = $power"
+echo "$delays"

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from newsar import extract, measure, model
+from newsar import delays, extract, measure, model
 from newsar.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,7 +35,7 @@ NGSPICE_ERROR = re.compile(r"^(Error|ERROR)\b|\berror:|Timestep too small|singul
 
 # DECK
 
-def compose(header, netlist, fclk):
+def compose(header, netlist, fclk, output_delays):
     text = DECK.read_text()
     title, body = text.split("\n", 1)
     body = re.sub(r"^\.param fclk=\S+", ".param fclk=%.6g" % fclk, body, count=1, flags=re.MULTILINE)
@@ -46,6 +46,7 @@ def compose(header, netlist, fclk):
         ".include %s" % netlist,
         ".include %s" % WIRES,
         ".include %s" % CORE,
+        delays.models(output_delays),
         body,
     ])
 
@@ -241,8 +242,18 @@ def main():
         print("converter: %s is missing, run make cosim" % COSIM, file=sys.stderr)
         return 2
 
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
-        deck = compose(header, netlist, fclk)
+        output_delays = delays.table()[corner]
+    except KeyError:
+        print("converter: no controller delays for corner %r in %s" % (corner, delays.TABLE), file=sys.stderr)
+        return 2
+    except (MeasurementError, OSError) as failure:
+        print("converter: %s" % failure, file=sys.stderr)
+        return 2
+
+    try:
+        deck = compose(header, netlist, fclk, output_delays)
         log_text = simulate(run_dir, deck)
         events = measure.parse_eprint(log_text)
         waves = measure.read_wrdata(run_dir / "converter.dat", WAVES)

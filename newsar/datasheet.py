@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from newsar import converter, measure, model
+from newsar import converter, delays, measure, model
 from newsar.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -711,6 +711,15 @@ def collect(run):
         raise DatasheetError("the bridge runs have no point at the %d fF estimate" % estimate)
     data["bridge_nominal"] = (estimate, min(points[estimate] for points in loads.values()))
 
+    # routed controller delays that the converter runs apply
+    try:
+        table = delays.table()
+    except (MeasurementError, OSError) as failure:
+        raise DatasheetError("controller delays: %s" % failure) from None
+    data["dac_delays"] = {corner: max(max(edges) for port, edges in table[corner].items()
+                                      if port.startswith("lower"))
+                          for corner in CORNERS}
+
     # open items
     data["pending"] = read_pending(ROOT / "signoff" / "pending")
     data["layout_png"] = {cell: required(ROOT / "doc" / ("%s.png" % cell)) for cell, *_ in DRAWN_BLOCKS}
@@ -859,8 +868,10 @@ def render(data, out):
     add("")
     add("Each array has a main DAC of C1 to C7 (%s unit capacitors of cap_mim_m3_1, one of them redundant) "
         "and a sub-DAC behind a bridge capacitor. The comparator is a preamplifier with a pfet_01v8_lvt pair "
-        "and a regenerative latch, and its offset is trimmed in six bits. The SAR controller is SystemVerilog "
-        "on sky130_fd_sc_hd." % units)
+        "and a regenerative latch, and its offset is trimmed in six bits. Once the latch has decided it "
+        "shorts the preamp outputs, and clock_gen holds the latch in that state until a delay from the "
+        "controller's clock has passed its slowest DAC output, so the preamp starts each residue after the "
+        "DAC has moved. The SAR controller is SystemVerilog on sky130_fd_sc_hd." % units)
     add("")
 
     # conditions
@@ -897,7 +908,8 @@ def render(data, out):
     add("## Ports")
     add("")
     add("The ports are those of the newsar_core subcircuit in the order of its definition. The digital "
-        "outputs come straight from sar_controller through the co-simulation bridge.")
+        "outputs come straight from sar_controller through the co-simulation bridge, and every output that "
+        "reaches an analog block takes the routed controller's clock-to-output delay of its port.")
     add("")
     add(md_table(["Port", "Direction", "Description"], [
         ["%s[%d:0]" % (port, width - 1) if width > 1 else port, PORTS[port][0], PORTS[port][1]]
@@ -911,6 +923,11 @@ def render(data, out):
         "greatest value over the runs that signoff made of it. Typ is the tt value, or the range of the tt "
         "runs where a row has several (mismatch samples or temperatures). Run names the configuration, the "
         "bench and its corners, and each run keeps its folder as `%s/CONFIG/spec/BENCH/CORNER`." % run_text)
+    add("")
+    add("The converter runs move each controller output that reaches an analog block at the routed "
+        "controller's delay from its clock pin, read from the flow's timing at the matching Liberty corner "
+        "(`benches/controller_delays.txt`). The slowest DAC line arrives %s ns (tt), %s ns (ss) and %s ns (ff) "
+        "after the clock edge." % tuple(number(data["dac_delays"][corner], 3) for corner in CORNERS))
     add("")
     add("The Source column tells where each figure comes from:")
     add("")

@@ -47,9 +47,9 @@ xqbn2 qbstack q vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 
 * PREAMP EQUALISER
 * Once either side has decided, the preamp outputs are shorted for the rest of the
-* evaluation phase. The preamp then starts every residue from zero instead of from
-* the last one, because its 2 ns time constant would otherwise carry a large
-* residue of the other sign into the next decision.
+* evaluation phase, which clock_gen holds until the DAC has moved. The preamp then
+* starts every residue from zero instead of from the last one, because its 2 ns time
+* constant would otherwise carry a large residue of the other sign into the next decision.
 * clkb also ends the short. Through the reset devices, the inverters and the set lines alone, the short
 * ended 1.7 ns after the falling clock edge on the drawn cell, and the quiet preamp at ss and -40 C then
 * could not reach the next input's sign in time.

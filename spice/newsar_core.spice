@@ -54,10 +54,53 @@ actl [comp_d rst_n_d clk_d]
 +  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d quiet_d latch_en_d cal_en_d sample_cal_d sample_d]
 + newsar_controller
 
-adac_out [sample_d sample_cal_d cal_en_d latch_en_d quiet_d
-+  lp0_d lp1_d lp2_d lp3_d lp4_d lp5_d lp6_d lp7_d lp8_d lp9_d lp10_d lp11_d lp12_d lp13_d
-+  ln0_d ln1_d ln2_d ln3_d ln4_d ln5_d ln6_d ln7_d ln8_d ln9_d ln10_d ln11_d ln12_d ln13_d
-+  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
+* CONTROLLER OUTPUT DELAYS
+* The routed controller's clock-to-output delay of each port, from the
+* newsar_delay_* models that the bench defines for its corner.
+adly_sample sample_d sample_t newsar_delay_sample
+adly_sample_cal sample_cal_d sample_cal_t newsar_delay_sample_cal
+adly_cal_en cal_en_d cal_en_t newsar_delay_cal_en
+adly_latch_en latch_en_d latch_en_t newsar_delay_latch_en
+adly_quiet quiet_d quiet_t newsar_delay_quiet
+adly_lp0 lp0_d lp0_t newsar_delay_lp0
+adly_lp1 lp1_d lp1_t newsar_delay_lp1
+adly_lp2 lp2_d lp2_t newsar_delay_lp2
+adly_lp3 lp3_d lp3_t newsar_delay_lp3
+adly_lp4 lp4_d lp4_t newsar_delay_lp4
+adly_lp5 lp5_d lp5_t newsar_delay_lp5
+adly_lp6 lp6_d lp6_t newsar_delay_lp6
+adly_lp7 lp7_d lp7_t newsar_delay_lp7
+adly_lp8 lp8_d lp8_t newsar_delay_lp8
+adly_lp9 lp9_d lp9_t newsar_delay_lp9
+adly_lp10 lp10_d lp10_t newsar_delay_lp10
+adly_lp11 lp11_d lp11_t newsar_delay_lp11
+adly_lp12 lp12_d lp12_t newsar_delay_lp12
+adly_lp13 lp13_d lp13_t newsar_delay_lp13
+adly_ln0 ln0_d ln0_t newsar_delay_ln0
+adly_ln1 ln1_d ln1_t newsar_delay_ln1
+adly_ln2 ln2_d ln2_t newsar_delay_ln2
+adly_ln3 ln3_d ln3_t newsar_delay_ln3
+adly_ln4 ln4_d ln4_t newsar_delay_ln4
+adly_ln5 ln5_d ln5_t newsar_delay_ln5
+adly_ln6 ln6_d ln6_t newsar_delay_ln6
+adly_ln7 ln7_d ln7_t newsar_delay_ln7
+adly_ln8 ln8_d ln8_t newsar_delay_ln8
+adly_ln9 ln9_d ln9_t newsar_delay_ln9
+adly_ln10 ln10_d ln10_t newsar_delay_ln10
+adly_ln11 ln11_d ln11_t newsar_delay_ln11
+adly_ln12 ln12_d ln12_t newsar_delay_ln12
+adly_ln13 ln13_d ln13_t newsar_delay_ln13
+adly_trim5 trim5_d trim5_t newsar_delay_trim5
+adly_trim4 trim4_d trim4_t newsar_delay_trim4
+adly_trim3 trim3_d trim3_t newsar_delay_trim3
+adly_trim2 trim2_d trim2_t newsar_delay_trim2
+adly_trim1 trim1_d trim1_t newsar_delay_trim1
+adly_trim0 trim0_d trim0_t newsar_delay_trim0
+
+adac_out [sample_t sample_cal_t cal_en_t latch_en_t quiet_t
++  lp0_t lp1_t lp2_t lp3_t lp4_t lp5_t lp6_t lp7_t lp8_t lp9_t lp10_t lp11_t lp12_t lp13_t
++  ln0_t ln1_t ln2_t ln3_t ln4_t ln5_t ln6_t ln7_t ln8_t ln9_t ln10_t ln11_t ln12_t ln13_t
++  trim5_t trim4_t trim3_t trim2_t trim1_t trim0_t]
 + [sample_r sample_cal_r cal_en_r latch_en_r quiet_r
 +  lp0_r lp1_r lp2_r lp3_r lp4_r lp5_r lp6_r lp7_r lp8_r lp9_r lp10_r lp11_r lp12_r lp13_r
 +  ln0_r ln1_r ln2_r ln3_r ln4_r ln5_r ln6_r ln7_r ln8_r ln9_r ln10_r ln11_r ln12_r ln13_r

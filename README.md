@@ -107,7 +107,8 @@ make test
 | `make switch-figure`, `make comparator-figure` | redraw `doc/sample_switch.png`, `doc/preamp.png` and `doc/latch.png` from their GDS |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff`, running `make signoff` first when there is none |
 | `make crossings` | each block bench once at the five corner crossings of `benches/crossings.toml`, outside CI |
-| `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its area and power at the typical corner |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its area and power at the typical corner and its clock-to-output delays at the Liberty corner of each converter corner |
+| `make controller-delays` | writes `benches/controller_delays.txt`, the routed delays that the converter bench applies, from the flow's reports |
 | `make cosim` | builds the controller into `build/cosim/newsar_cosim.so` for d_cosim |
 | `make logic-bench` | Verilator bench of the controller around a behavioural array and comparator |
 | `make logic-reset` | Icarus reset test of the controller |
