@@ -17,11 +17,11 @@ newsar is a 10-bit, 8 MS/s fully differential SAR ADC on SKY130 for the I or Q b
  vref --R+L--> ref_decap (cap_mim_m3_1) --> drivers, sub-node reset, vcm_gen
 ```
 
-Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The CI run of commit 47e0fa3 on a clean clone (2026-12-25, ending 07:24 UTC) ended `SIGNOFF PASS` for the drawn array (`signoff/dac_array.toml`) and for the drawn comparator (`signoff/comparator.toml`: preamp, latch and bias), and `SIGNOFF OPEN` for the drawn sampling switch (`signoff/sample_switch.toml`) and for the converter (`signoff/newsar.toml`), every failing item being on the pending list. The converter is not signed off. With every drawn block extracted, its open rows are the model DNL, the oxide voltage of the input gates, the preamp's gain and load margin, the code range at ff and one of the five mismatch samples at tt, set out under Open rows below with their figures and what was tried.
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. The CI run of commit 021a43e on a clean clone (2026-12-25, ending 20:19 UTC, 34 min 38 s on 8 cores) ended `SIGNOFF PASS` for the drawn array (`signoff/dac_array.toml`) and for the drawn comparator (`signoff/comparator.toml`: preamp, latch and bias), and `SIGNOFF OPEN` for the drawn sampling switch (`signoff/sample_switch.toml`) and for the converter (`signoff/newsar.toml`), every failing item being on the pending list. The run is over the 30 minutes that CI aims at, because the converter runs with the latch hold simulate more slowly. The converter is not signed off. With every drawn block extracted and the routed controller's delays in every converter run, its open rows are the model DNL, the oxide voltage of the input gates, the preamp's gain and load margin, the code range at ff, and the mismatch samples at tt, where three of five raise cal_fault and one converts 5.7 LSB off, set out under Open rows below with their figures and what was tried.
 
 ## Results
 
-Every figure below comes from that CI run. The capacitor arrays, the sampling switches, the preamp, the latch and the bias are drawn (one script each under `layout/`) and extracted with their capacitance, and every converter, model and block figure uses their extracted netlists. clock_gen, vcm_gen, the DAC drivers, the calibration gate, the sub-node reset and ref_decap are still schematics, with estimated wires between blocks. Noise figures are estimates from .noise. `doc/datasheet.md`, generated from the same run, lists every row with its least, typical and greatest value and its plots.
+Every figure below comes from that CI run. The capacitor arrays, the sampling switches, the preamp, the latch and the bias are drawn (one script each under `layout/`) and extracted with their capacitance, and every converter, model and block figure uses their extracted netlists. clock_gen, vcm_gen, the DAC drivers, the calibration gate, the sub-node reset and ref_decap are still schematics, with estimated wires between blocks. Noise figures are estimates from .noise. Every controller output that reaches an analog block moves at the routed controller's delay from its clock pin, read from the flow's timing at the matching Liberty corner (`benches/controller_delays.txt`); the slowest DAC line arrives 1.12 ns (tt), 2.29 ns (ss) and 0.78 ns (ff) after the clock edge. `doc/datasheet.md`, generated from the same run, lists every row with its least, typical and greatest value and its plots.
 
 | Drawn block | Area | Layout |
 |---|---|---|
@@ -33,16 +33,18 @@ Every figure below comes from that CI run. The capacitor arrays, the sampling sw
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| DC error after calibration, 4 inputs | 2 LSB | 0.18 (tt), 0.54 (ss), 1.02 (ff) LSB | tt, ss, ff | transistors, extracted blocks | met |
-| DC error, five mismatch samples | 2 LSB | 0.50 to 1.15 LSB, and 36.2 LSB with cal_fault at sample 2 | tt | transistors, extracted blocks | **missed**, pending |
-| DC error at 10 MS/s (stretch) | 2 LSB | 0.18 LSB | tt | transistors, extracted blocks | met |
-| Gain error (reported) | none | +4.6 % (tt), +3.8 % (ss), +5.2 % (ff) | tt, ss, ff | transistors, extracted blocks | reported |
-| Codes of -0.95 V and +0.95 V | 1 and 1022 | 3 and 1021 (tt), 7 and 1017 (ss), 0 and 1023 (ff) | tt, ss, ff | transistors, extracted blocks | **missed at ff**, pending |
-| Analog and reference power at 8 MS/s | 1.2 mW | 0.557 mW | tt | transistors, extracted blocks | met |
+| DC error after calibration, 4 inputs | 2 LSB | 0.18 (tt), 0.74 (ss), 1.02 (ff) LSB | tt, ss, ff | transistors, extracted blocks | met |
+| DC error, five mismatch samples | 2 LSB | 0.18 to 1.92 LSB, and 5.70 LSB at sample 4 | tt | transistors, extracted blocks | **missed**, pending |
+| DC error at 10 MS/s (stretch) | 2 LSB | 0.85 LSB | tt | transistors, extracted blocks | met |
+| Gain error (reported) | none | +4.6 % (tt), +3.7 % (ss), +5.2 % (ff) | tt, ss, ff | transistors, extracted blocks | reported |
+| Codes of -0.95 V and +0.95 V | 1 and 1022 | 3 and 1021 (tt), 8 and 1017 (ss), 0 and 1023 (ff) | tt, ss, ff | transistors, extracted blocks | **missed at ff**, pending |
+| Calibration without cal_fault | cal_fault low | low | tt, ss, ff | transistors, extracted blocks | met |
+| Calibration without cal_fault, five mismatch samples | cal_fault low | set at samples 2, 3 and 4 | tt | transistors, extracted blocks | **missed**, pending |
+| Analog and reference power at 8 MS/s | 1.2 mW | 0.585 mW | tt | transistors, extracted blocks | met |
 | Comparator common mode, last decision | 0.4 V | 0.417 (tt), 0.414 (ss), 0.420 (ff) V | tt, ss, ff | transistors, extracted blocks | met |
 | Sub node minimum | 0.05 V | 0.52 (tt), 0.45 (ss), 0.33 (ff) V | tt, ss, ff | transistors, extracted blocks | met |
 | Model agreement with the transistor codes | 1 LSB | 0 (tt), 1 (ss), 1 (ff) | tt, ss, ff | model and transistors | met |
-| Model agreement before the final rounding | 0.5 LSB | 0.23 (tt), 0.49 (ss), 0.50 (ff) | tt, ss, ff | model and transistors | met |
+| Model agreement before the final rounding | 0.5 LSB | 0.30 (tt), 0.39 (ss), 0.50 (ff) | tt, ss, ff | model and transistors | met |
 | Model DNL after calibration | 0.7 LSB | 0.44 to 0.90 LSB, worst at ss sample 4 | tt, ss, ff, 4 samples | model | **missed**, pending |
 | Model DNL before calibration (reported) | none | 0.64 to 0.97 LSB | tt, ss, ff, 4 samples | model | reported |
 | Model missing codes | 0 | 0 | tt, ss, ff, 4 samples | model | met |
@@ -61,7 +63,8 @@ Every figure below comes from that CI run. The capacitor arrays, the sampling sw
 | Logic bench: first corrected code | 160 cycles | 154 | | RTL | met |
 | Logic bench failures | 0 | 0 of 14 cases | | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL, Icarus | met |
-| Controller setup and hold slack, 5 % derate | 0 ns | setup 0.684, hold 0.161 ns | slow, fast | routed on sky130hd | met |
+| Controller setup and hold slack, 5 % derate | 0 ns | setup 0.195, hold 0.149 ns | slow, fast | routed on sky130hd | met |
+| Margin of the converter bench's controller delays over the routed ones | 0 ns | 0.03 ns | tt, ss, ff Liberty | routed on sky130hd | met |
 | Controller routing violations | 0 | 0 | | routed on sky130hd | met |
 
 The planted faults (`tests/faults/`) are all caught in that run: in the converter's configuration a start-up device of the bias with its gate on vss, a narrow input gate that raises the sampling HD3 to -48 dBFS at ss (both drawn and netlisted alike), and a swapped trim sign in the controller; in the drawn array a mistyped bridge plate and a C2 line drawn on C3's track; a latch cross-coupled gate on its own drain; and a boost-node pfet of the switch with its well on vdda. The design failures met so far are described in `doc/notes/`, and the block benches at the corner crossings beyond the sign-off corners are in `doc/notes/corner-crossings.md`.
@@ -71,14 +74,15 @@ The planted faults (`tests/faults/`) are all caught in that run: in the converte
 Each row of `signoff/pending` is printed by CI, with its best figure, its recorded attempts and the analysis of why this design does not reach it yet.
 
 - **Code range at ff** (`newsar:spec:code_range_low`, `code_range_high`): -0.95 V and +0.95 V convert to codes 0 and 1023 at ff against 1 and 1022. The drawn switch and preamp raise the fixed top-plate capacitance to 4.93 Cu at ff, against the 3.5 Cu that the code range allows; most of the rise is the preamp's input wiring, part of which couples to the other input and to the preamp's own outputs (note on the code range with the drawn front end). No attempt yet.
-- **DC error over mismatch samples** (`newsar:spec:dc_accuracy_mismatch`): the second of five samples at tt raised cal_fault and converted 36 LSB off, while the other four gave 0.50 to 1.15 LSB. The extracted netlists draw other mismatch than the schematics, and the drawn preamp latches in three of its four ss samples, which points at the comparator's offset under mismatch (note on the calibration fault at one mismatch sample). No attempt yet.
+- **DC error and cal_fault over mismatch samples** (`newsar:spec:dc_accuracy_mismatch`, `calibration_clean_mismatch`): of five samples at tt, samples 2, 3 and 4 raise cal_fault, and sample 4 converts 5.70 LSB off; the others give 0.18 to 1.92 LSB. Each change of device count draws other mismatch for every fixed-seed sample, and the drawn preamp latches in three of its four ss samples, which points at the comparator's offset under mismatch (note on the calibration fault at one mismatch sample). No attempt yet.
 - **Model DNL after calibration** (`newsar:spec:model_dnl`), 0.90 LSB at ss sample 4 against 0.7 on the drawn blocks, 0.74 before them. Each of C1 to C3 is measured once against the stored weights below it, so the frame noise scatters the stored C1 by about 0.23 LSB, and averaging those frames needs about 82 cycles that the 160-cycle start-up does not have (notes on the sub-DAC weight and the calibrated DNL, and on the thin margin of the model DNL).
 - **Oxide voltage of the input gates** (`newsar:spec:sampling_oxide`, `sample_switch:spec:sampling_oxide/schematic`), 1.037 of vdda at ss on the drawn switch. With ideal phases in place of clock_gen the drawn switch reads 1.051 to 1.053, so the excess is the cell's own response to the phase edges, not only clock_gen's overshoot (note on oxide voltage above vdda).
 - **Preamp gain and load margin** (`newsar:spec:preamp_gain`, `preamp_load_margin`): the extracted preamp's gain is 3.37 at ff and 85 C against 6, 10 to 25 % below the schematic's, and three of its four ss mismatch samples have a negative net load margin. Every cascode that reached a gain of 6 and the margin slowed the latch past the comparator's 4 ns at ss (notes on preamp gain and on the cascoded preamp with drain sinks).
 - **The switch's own configuration** (`sample_switch:spec:sampling_hd3`, `sampling_oxide`): its bench holds clock_gen, the calibration gate, the DAC drivers and the sub-node reset, which are not drawn, so signoff holds both rows open; HD3 itself is met at -70.9 dBFS.
+- **The comparator at the converter's own timing at ss** (`comparator_converter_timing`): the routed controller's DAC lines leave 2.25 ns after its clock pin at ss and -40 C, so the preamp gets about 2.5 ns after the DAC has moved, and 1 mV resolves in 4.15 ns against the 4 ns that the comparator's bench shows with the whole half period (3.27 ns). The converter's rows hold at ss. A larger margin needs the DAC registers off the controller's clock tree (note on preamp memory with the routed controller's delay).
 - **A test case of the model** (`c2_heavy_calibrated_dnl`) and **clock_gen's internal overshoot** (`clock_gen_phase_overshoot`) are project rows, unchanged.
 
-The model's fine agreement with the transistor codes, open at ss until this revision, is met at every corner: the model now replays the precharge of each calibration frame through the calibration gates and DAC drivers, whose residue at ss, -40 C it had left out (note on the precharge residue of calibration frames).
+The converter rows were first met with a controller that moved its outputs 10 ps after its edge. With the routed controller's delays the DC error rose to 4.7 LSB at tt, because the preamp amplified the last residue until the DAC moved. clock_gen now holds the latch, and with it the preamp equaliser, until a delay from the controller's clock has passed its slowest DAC line, and the latch clock rises a little after clk (note on preamp memory with the routed controller's delay).
 
 ## Setting up
 
