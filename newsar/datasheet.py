@@ -716,9 +716,7 @@ def collect(run):
         table = delays.table()
     except (MeasurementError, OSError) as failure:
         raise DatasheetError("controller delays: %s" % failure) from None
-    data["dac_delays"] = {corner: max(max(edges) for port, edges in table[corner].items()
-                                      if port.startswith("lower"))
-                          for corner in CORNERS}
+    data["dac_delays"] = {corner: delays.slowest_dac(table[corner]) for corner in CORNERS}
 
     # open items
     data["pending"] = read_pending(ROOT / "signoff" / "pending")

@@ -68,6 +68,11 @@ def table(path=TABLE):
     return parse_table(Path(path).read_text())
 
 
+def slowest_dac(delays):
+    """Latest edge of any DAC line, in ns."""
+    return max(max(edges) for port, edges in delays.items() if port.startswith("lower"))
+
+
 # BENCH MODELS
 
 def node(port):
@@ -125,8 +130,7 @@ def main(argv):
                       for corner, liberty in LIBERTY.items()}
             print("delay_table_margin_ns = %.4f" % margin(table(), routed))
             for corner in LIBERTY:
-                latest = max(max(edges) for port, edges in routed[corner].items() if port.startswith("lower"))
-                print("dac_delay_%s_ns = %.4f" % (corner, latest))
+                print("dac_delay_%s_ns = %.4f" % (corner, slowest_dac(routed[corner])))
             return 0
     except (MeasurementError, OSError, ValueError) as failure:
         print("delays: %s" % failure, file=sys.stderr)

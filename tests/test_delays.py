@@ -87,3 +87,8 @@ def test_models_name_the_core_nodes():
     assert ".model newsar_delay_lp3 d_buffer(rise_delay=1.260n fall_delay=2.500n" in text
     assert ".model newsar_delay_trim5 d_buffer(rise_delay=1.000n fall_delay=1.100n" in text
     assert ".model newsar_delay_sample_cal d_buffer(rise_delay=0.900n fall_delay=0.800n" in text
+
+
+def test_slowest_dac_line_ignores_other_outputs():
+    read = {"lower_p[2]": (1.2, 1.31), "lower_n[5]": (1.35, 1.1), "cal_en": (2.0, 2.0)}
+    assert delays.slowest_dac(read) == pytest.approx(1.35)

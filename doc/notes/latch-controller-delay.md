@@ -10,7 +10,7 @@ The latch resets at the falling clock edge and its equaliser then releases the p
 
 ## Fix
 
-clock_gen keeps the latch clock high, and so the latch decided and the preamp outputs shorted, until `hold` falls. `hold` follows clk_ctrl through a narrow nfet that discharges a 0.23 pF capacitor. The nfet is of minimum length, so the delay follows the controller's short-channel cells over corners. The latch clock falls 1.76 ns (tt), 3.09 ns (ss, -40 C) and 1.23 ns (ff) after clk falls, while the slowest DAC line leaves the controller 1.09, 2.25 and 0.74 ns after its clock pin, which itself follows clk by 0.14 to 0.26 ns.
+clock_gen keeps the latch clock high, and so the latch decided and the preamp outputs shorted, until `hold` falls. `hold` follows clk_ctrl through a narrow nfet that discharges a 0.23 pF capacitor. The nfet is of minimum length, so the delay follows the controller's short-channel cells over corners. In a deck of clock_gen alone (scratch runs, 2026-12-25) the latch clock falls 1.76 ns (tt), 3.09 ns (ss, -40 C) and 1.23 ns (ff) after clk falls, while the slowest DAC line leaves the controller 1.09, 2.25 and 0.74 ns after its clock pin, which itself follows clk by 0.14 to 0.26 ns.
 
 At ss the preamp then had too little of the cycle left, so the latch clock also rises later than clk, by 0.32 ns (tt), 0.52 ns (ss) and 0.23 ns (ff). The controller's outputs now leave without the flow's port buffers, which took 0.23 ns off at ss. The constraints bound every DAC line to 2.8 ns after the clock port at the flow's slow corner and give those lines no hold bound, since they feed no register.
 
